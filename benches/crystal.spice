@@ -1,0 +1,19 @@
+* 40 MHZ BENCH CRYSTAL
+* fs = 1 / (2 pi sqrt(Lm Cm)) = 40.000 MHz, Q = 2 pi fs Lm / Rm = 26,500.
+* kick is a charge in coulombs put on the motional capacitor in 1 ns, a tenth of a
+* quarter period, so that a run starts near its final amplitude.
+.subckt crystal xi xo vss kick=0
+
+* MOTIONAL ARM
+vmotional xi motional_r dc 0
+rmotional motional_r motional_l 30
+lmotional motional_l motional_c 3.1663m
+cmotional motional_c xo 5f
+ikick motional_c xo pulse(0 {kick/1n} 0.5n 0.1n 0.1n 0.9n 1)
+
+* SHUNT, PACKAGE AND PINS
+cshunt xi xo 2p
+cpackage xi xo 0.2p
+cpin_xi xi vss 1p
+cpin_xo xo vss 1p
+.ends crystal

@@ -1,0 +1,12 @@
+* LUAXO TOP LEVEL
+.subckt luaxo vdd vddd vss xi xo en code0 code1 code2 code3 code4 code5 clk_out
+
+* SUPPLY CHAIN
+xbandgap vdd vss vref ibias_ldo ibias_core bandgap
+xfilter vref vfilt vss ref_filter
+xldo vdd vss vfilt vreg vreg ibias_ldo ldo
+
+* CORE AND OUTPUT
+xcore xi xo vreg vss en code0 code1 code2 code3 code4 code5 ibias_core xo_core
+xbuffer xi clk_out en vddd vss clock_buffer
+.ends luaxo
