@@ -1,0 +1,55 @@
+Luaxo whole circuit oscillating from its operating point
+.include spice/luaxo.spice
+.include benches/crystal.spice
+
+.param code=42                   ; bits 1, 3 and 5 on, so on and off plates both swing
+.param kick=5p                   ; about half the final motional charge
+.param bit0={floor(code/1)-2*floor(code/2)}
+.param bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)-2*floor(code/8)}
+.param bit3={floor(code/8)-2*floor(code/16)}
+.param bit4={floor(code/16)-2*floor(code/32)}
+.param bit5={floor(code/32)-2*floor(code/64)}
+
+* SUPPLIES
+vvdd vdd_source 0 {vdd}
+rvdd vdd_source vdd 0.5
+vvddd vddd_source 0 {vddd}
+rvddd vddd_source vddd 0.5
+
+* CONTROLS
+ven en_source 0 pwl(0 {vddd})
+ren en_source en 1k
+vcode0 code0_source 0 {vddd*bit0}
+rcode0 code0_source code0 1k
+vcode1 code1_source 0 {vddd*bit1}
+rcode1 code1_source code1 1k
+vcode2 code2_source 0 {vddd*bit2}
+rcode2 code2_source code2 1k
+vcode3 code3_source 0 {vddd*bit3}
+rcode3 code3_source code3 1k
+vcode4 code4_source 0 {vddd*bit4}
+rcode4 code4_source code4 1k
+vcode5 code5_source 0 {vddd*bit5}
+rcode5 code5_source code5 1k
+
+* CRYSTAL, MACRO AND LOAD
+xcrystal xi xo 0 crystal kick={kick}
+xluaxo vdd vddd 0 xi xo en code0 code1 code2 code3 code4 code5 clk_out luaxo
+cload clk_out 0 100f
+* input stage of one sg13g2_buf_1 from the kit's standard cells
+xload_p load_mid clk_out vddd vddd sg13_lv_pmos w=0.84u l=0.13u as=0.2856p ad=0.2856p ps=2.36u pd=2.36u
+xload_n load_mid clk_out 0 0 sg13_lv_nmos w=0.55u l=0.13u as=0.187p ad=0.187p ps=1.78u pd=1.78u
+
+.control
+set wr_singlescale
+set wr_vecnames
+save i(v.xcrystal.vmotional) clk_out vddd xi xo i(vvdd) i(vvddd)
+tran 25p 8u
+let motional = i(v.xcrystal.vmotional)
+let vddd_rail = v(vddd)
+let idd_vdd = -i(vvdd)
+let idd_vddd = -i(vvddd)
+wrdata xo_run.txt motional clk_out vddd_rail xi xo idd_vdd idd_vddd
+.endc
+.end
