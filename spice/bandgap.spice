@@ -1,0 +1,118 @@
+.subckt bandgap vdd vss vref ibias_ldo ibias_core
+
+* PMOS MIRROR
+xmp1 drain1 pgate vdd vdd sg13_hv_pmos w=16u l=16u as=5.44p ad=5.44p ps=32.7u pd=32.7u   ; long, for low current noise
+xmp2 drain2 pgate vdd vdd sg13_hv_pmos w=16u l=16u as=5.44p ad=5.44p ps=32.7u pd=32.7u
+xmc1 ngate cascode drain1 drain1 sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.7u pd=40.7u
+xmc2 pgate cascode drain2 drain2 sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.7u pd=40.7u
+xmp3 follow pgate vdd vdd sg13_hv_pmos w=10u l=16u as=3.4p ad=3.4p ps=20.7u pd=20.7u   ; no cascode, the follower gate needs the headroom
+xmp4 ibias_ldo pgate vdd vdd sg13_hv_pmos w=9.2u l=16u as=3.13p ad=3.13p ps=19.1u pd=19.1u   ; 5 uA at 27 C
+xmp5 ibias_core pgate vdd vdd sg13_hv_pmos w=9.2u l=16u as=3.13p ad=3.13p ps=19.1u pd=19.1u
+
+* CASCODE BIAS
+xmpb cascode cascode vdd vdd sg13_hv_pmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmnb cascode ngate nc1 vss sg13_hv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.7u pd=20.7u
+
+* DELTA VBE CORE
+xmn1 ngate ngate nc1 vss sg13_hv_nmos w=80u l=4u as=27.2p ad=27.2p ps=161u pd=161u   ; weak inversion for low input noise
+xmn2 pgate ngate branch vss sg13_hv_nmos w=80u l=4u as=27.2p ad=27.2p ps=161u pd=161u
+xq1_0 nc1 nc1 vss vss npn13G2 Nx=1
+xq1_1 nc1 nc1 vss vss npn13G2 Nx=1
+xr1a branch ptat vss rppd w=1u l=40u
+xr1b ptat nc2 vss rppd w=1u l=40u
+xq2_0 nc2 nc2 vss vss npn13G2 Nx=10
+xq2_1 nc2 nc2 vss vss npn13G2 Nx=10
+xq2_2 nc2 nc2 vss vss npn13G2 Nx=10
+xq2_3 nc2 nc2 vss vss npn13G2 Nx=10
+xq2_4 nc2 nc2 vss vss npn13G2 Nx=10
+xq2_5 nc2 nc2 vss vss npn13G2 Nx=10
+xq2_6 nc2 nc2 vss vss npn13G2 Nx=10
+xq2_7 nc2 nc2 vss vss npn13G2 Nx=10
+xq2_8 nc2 nc2 vss vss npn13G2 Nx=10
+xq2_9 nc2 nc2 vss vss npn13G2 Nx=10
+xq2_10 nc2 nc2 vss vss npn13G2 Nx=10
+xq2_11 nc2 nc2 vss vss npn13G2 Nx=10
+xq2_12 nc2 nc2 vss vss npn13G2 Nx=10
+xq2_13 nc2 nc2 vss vss npn13G2 Nx=10
+xq2_14 nc2 nc2 vss vss npn13G2 Nx=10
+xq2_15 nc2 nc2 vss vss npn13G2 Nx=10
+xq2_16 nc2 nc2 vss vss npn13G2 Nx=10
+xq2_17 nc2 nc2 vss vss npn13G2 Nx=10
+xq2_18 nc2 nc2 vss vss npn13G2 Nx=10
+xq2_19 nc2 nc2 vss vss npn13G2 Nx=10
+xq2_20 nc2 nc2 vss vss npn13G2 Nx=10
+xq2_21 nc2 nc2 vss vss npn13G2 Nx=10
+xq2_22 nc2 nc2 vss vss npn13G2 Nx=10
+xq2_23 nc2 nc2 vss vss npn13G2 Nx=10
+xq2_24 nc2 nc2 vss vss npn13G2 Nx=10
+xq2_25 nc2 nc2 vss vss npn13G2 Nx=10
+xq2_26 nc2 nc2 vss vss npn13G2 Nx=10
+xq2_27 nc2 nc2 vss vss npn13G2 Nx=10
+xq2_28 nc2 nc2 vss vss npn13G2 Nx=10
+xq2_29 nc2 nc2 vss vss npn13G2 Nx=10
+xq2_30 nc2 nc2 vss vss npn13G2 Nx=10
+xq2_31 nc2 nc2 vss vss npn13G2 Nx=10
+xq2_32 nc2 nc2 vss vss npn13G2 Nx=10
+xq2_33 nc2 nc2 vss vss npn13G2 Nx=10
+xq2_34 nc2 nc2 vss vss npn13G2 Nx=10
+xq2_35 nc2 nc2 vss vss npn13G2 Nx=10
+xq2_36 nc2 nc2 vss vss npn13G2 Nx=10
+xq2_37 nc2 nc2 vss vss npn13G2 Nx=10
+xq2_38 nc2 nc2 vss vss npn13G2 Nx=10
+xq2_39 nc2 nc2 vss vss npn13G2 Nx=10
+
+* CTAT SHARE
+* The SiGe junction of npn13G2 gives a flat output near 1.04 V only. A VBE/Rc
+* share in the core current scales the reference up to 1.20 V.
+xrc1 branch ctat1 vss rppd w=0.5u l=120u
+xrc2 ctat1 ctat2 vss rppd w=0.5u l=120u
+xrc3 ctat2 ctat3 vss rppd w=0.5u l=120u
+xrc4 ctat3 ctat4 vss rppd w=0.5u l=120u
+xrc5 ctat4 ctat5 vss rppd w=0.5u l=120u
+xrc6 ctat5 ctat6 vss rppd w=0.5u l=120u
+xrc7 ctat6 ctat7 vss rppd w=0.5u l=120u
+xrc8 ctat7 vss vss rppd w=0.5u l=120u
+
+* OUTPUT BRANCH
+xmnd follow follow bandgap vss sg13_hv_nmos w=40u l=2u as=13.6p ad=13.6p ps=80.7u pd=80.7u
+xr2a bandgap out1 vss rppd w=1u l=90.1u
+xr2b out1 out2 vss rppd w=1u l=90.1u
+xr2c out2 out3 vss rppd w=1u l=90.1u
+xr2d out3 nc3 vss rppd w=1u l=90.1u
+xq3_0 nc3 nc3 vss vss npn13G2 Nx=1
+xq3_1 nc3 nc3 vss vss npn13G2 Nx=1
+
+* NOISE CAPACITOR
+* About 36 pF of accumulation-mode PMOS across R2 make a 3.3 us pole that halves
+* the output noise at 100 kHz. Across R2 it charges by the PTAT drop alone, and
+* it spreads less over the corners than a MIM, so vref still settles in 20 us.
+xcnoise1 nc3 bandgap nc3 nc3 sg13_hv_pmos w=90u l=44u ng=4 as=17.1p ad=17.1p ps=108u pd=108u
+xcnoise2 nc3 bandgap nc3 nc3 sg13_hv_pmos w=90u l=44u ng=4 as=17.1p ad=17.1p ps=108u pd=108u
+xcnoise3 nc3 bandgap nc3 nc3 sg13_hv_pmos w=90u l=44u ng=4 as=17.1p ad=17.1p ps=108u pd=108u
+xcnoise4 nc3 bandgap nc3 nc3 sg13_hv_pmos w=90u l=44u ng=4 as=17.1p ad=17.1p ps=108u pd=108u
+
+* BUFFER
+* The filter draws up to 2 uA while it charges, so vref is driven by a follower.
+* Its load is a copy of the output branch. It then carries the current of xmnd
+* and cancels the gate-source voltage of xmnd.
+xmnf vdd follow vref vss sg13_hv_nmos w=40u l=2u as=13.6p ad=13.6p ps=80.7u pd=80.7u
+xr2e vref out4 vss rppd w=1u l=90.1u
+xr2f out4 out5 vss rppd w=1u l=90.1u
+xr2g out5 out6 vss rppd w=1u l=90.1u
+xr2h out6 nc4 vss rppd w=1u l=90.1u
+xq4_0 nc4 nc4 vss vss npn13G2 Nx=1
+xq4_1 nc4 nc4 vss vss npn13G2 Nx=1
+
+* START-UP
+xmsp kick vss vdd vdd sg13_hv_pmos w=0.3u l=40u as=0.1p ad=0.1p ps=1.28u pd=1.28u   ; weak pull-up, 0.7 to 1.2 uA
+xmsd kick ngate vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsk pgate kick vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsc cascode kick vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; the cascode bias has no current of its own at zero state
+
+* WIRE LOADS
+xwire1 pgate vdd cparasitic c=20f
+xwire2 ngate vss cparasitic c=20f
+xwire3 cascode vdd cparasitic c=10f
+xwire4 follow vss cparasitic c=10f
+xwire5 vref vss cparasitic c=20f
+.ends bandgap
