@@ -1,0 +1,33 @@
+LDO supply rejection from vdd to vreg, chain from the bandgap, core enabled
+
+* SUPPLIES
+vsupply vdd_source 0 dc {vdd} ac 1
+rsupply vdd_source vdd 0.5
+vdigital vddd_source 0 {vddd}
+rdigital vddd_source vddd 0.5
+
+* SUPPLY CHAIN
+xbandgap vdd 0 vref ibias_ldo ibias_core bandgap
+xfilter vref vfilt 0 ref_filter
+xldo vdd 0 vfilt vreg vreg ibias_ldo ldo
+
+* ENABLED CORE WITHOUT CRYSTAL
+ren vddd en 1k
+vcode code_drive 0 0
+rcode0 code_drive code0 1k
+rcode1 code_drive code1 1k
+rcode2 code_drive code2 1k
+rcode3 code_drive code3 1k
+rcode4 code_drive code4 1k
+rcode5 code_drive code5 1k
+xcore xi xo vreg 0 en code0 code1 code2 code3 code4 code5 ibias_core xo_core
+
+.control
+op
+ac dec 20 10 100meg
+let rejection_db = -db(v(vreg)/v(vdd))
+meas ac psrr_100k_db find rejection_db at=100k
+meas ac psrr_10k_db find rejection_db at=10k
+meas ac psrr_1meg_db find rejection_db at=1meg
+.endc
+.end

@@ -1,0 +1,68 @@
+.subckt ldo vdd vss vref vfb vreg ibias
+
+* BIAS
+xbias ibias ibias vss vss sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; takes the bandgap's 5 uA
+xbias_p_sink bias_p ibias vss vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbias_p_diode bias_p bias_p vdd vdd sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcascode_n_source cascode_n bias_p vdd vdd sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcascode_n_diode cascode_n cascode_n vss vss sg13_hv_nmos w=1u l=18u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long, puts the fold nodes near 0.65 V
+xcascode_p_sink cascode_p ibias vss vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcascode_p_diode cascode_p cascode_p vdd vdd sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; loads sit about 0.45 V below vdd
+
+* INPUT PAIR
+xtail tail bias_p vdd vdd sg13_hv_pmos w=28u l=4u ng=4 as=7.14p ad=4.76p ps=44.04u pd=29.36u ; 32 uA
+xinput_ref fold_ref vref tail tail sg13_hv_pmos w=160u l=1u ng=8 as=34p ad=27.2p ps=203.4u pd=162.7u ; near weak inversion for noise
+xinput_fb fold_fb vfb tail tail sg13_hv_pmos w=160u l=1u ng=8 as=34p ad=27.2p ps=203.4u pd=162.7u
+
+* FOLDED CASCODE
+xsink_ref fold_ref ibias vss vss sg13_hv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; long for low gm and noise
+xsink_fb fold_fb ibias vss vss sg13_hv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xcascode_ref mirror cascode_n fold_ref vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcascode_fb gate cascode_n fold_fb vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xload_ref top_ref mirror vdd vdd sg13_hv_pmos w=8u l=4u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+xload_fb top_fb mirror vdd vdd sg13_hv_pmos w=8u l=4u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+xcascode_p_ref mirror cascode_p top_ref vdd sg13_hv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+xcascode_p_fb gate cascode_p top_fb vdd sg13_hv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+
+* COMPENSATION
+xrc gate zero vss rppd w=1u l=18u ; 4.7 kOhm, zero near the unity-gain frequency
+xcc zero vss cap_cmim w=75u l=75u ; 8.4 pF
+
+* START-UP HOLD
+* The pull-down keeps the pass gate at vss until the bandgap current flows, so a fast
+* vdd ramp cannot lift vreg above its reference.
+xhold_up hold vss vdd vdd sg13_hv_pmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 1 uA, loses to xhold_down
+xhold_down hold ibias vss vss sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpull_down gate hold vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* PASS DEVICE AND BLEEDER
+xpass vdd gate vreg vss sg13_hv_nmos w=400u l=0.45u ng=20 as=74.8p ad=68p ps=447.5u pd=406.8u ; near weak inversion at 1 mA
+xbleed vreg vss vss rppd w=0.5u l=65u ; 33 kOhm, 36 uA keeps the output pole up at no load
+
+* DECOUPLING
+xdecouple0 vss vreg vss vss sg13_lv_nmos w=40u l=10u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u ; 5 pF
+xdecouple1 vss vreg vss vss sg13_lv_nmos w=40u l=10u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+xdecouple2 vss vreg vss vss sg13_lv_nmos w=40u l=10u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+xdecouple3 vss vreg vss vss sg13_lv_nmos w=40u l=10u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+xdecouple4 vss vreg vss vss sg13_lv_nmos w=40u l=10u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+xdecouple5 vss vreg vss vss sg13_lv_nmos w=40u l=10u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+xdecouple6 vss vreg vss vss sg13_lv_nmos w=40u l=10u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+xdecouple7 vss vreg vss vss sg13_lv_nmos w=40u l=10u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+xdecouple8 vss vreg vss vss sg13_lv_nmos w=40u l=10u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+xdecouple9 vss vreg vss vss sg13_lv_nmos w=40u l=10u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+xdecouple10 vss vreg vss vss sg13_lv_nmos w=40u l=10u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+xdecouple11 vss vreg vss vss sg13_lv_nmos w=40u l=10u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+xdecouple12 vss vreg vss vss sg13_lv_nmos w=40u l=10u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+xdecouple13 vss vreg vss vss sg13_lv_nmos w=40u l=10u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+xdecouple14 vss vreg vss vss sg13_lv_nmos w=40u l=10u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+xdecouple15 vss vreg vss vss sg13_lv_nmos w=40u l=10u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+xdecouple16 vss vreg vss vss sg13_lv_nmos w=40u l=10u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+xdecouple17 vss vreg vss vss sg13_lv_nmos w=40u l=10u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+xdecouple18 vss vreg vss vss sg13_lv_nmos w=40u l=10u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+xdecouple19 vss vreg vss vss sg13_lv_nmos w=40u l=10u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+
+* WIRING
+xwire_gate gate vss cparasitic c=20f
+xwire_reg vreg vss cparasitic c=60f
+xwire_ref vref vss cparasitic c=10f
+.ends ldo
