@@ -1,0 +1,135 @@
+Luaxo load array capacitance and step DNL at 40 MHz
+
+* SUPPLIES AND BIAS
+* vreg is ideal at its nominal 1.2 V so that only the arrays set the steps.
+vregulated vreg 0 1.2
+vdigital vddd 0 {vddd}
+ibias 0 bias 5u
+
+* ENABLE AND CODE
+ven en_drive 0 {vddd}
+ren en_drive en 1k
+vcode0 code0_drive 0 0
+vcode1 code1_drive 0 0
+vcode2 code2_drive 0 0
+vcode3 code3_drive 0 0
+vcode4 code4_drive 0 0
+vcode5 code5_drive 0 0
+rcode0 code0_drive code0 1k
+rcode1 code1_drive code1 1k
+rcode2 code2_drive code2 1k
+rcode3 code3_drive code3 1k
+rcode4 code4_drive code4 1k
+rcode5 code5_drive code5 1k
+
+* CORE AND BUFFER
+xcore xi xo vreg 0 en code0 code1 code2 code3 code4 code5 bias xo_core
+xbuffer xi clk_out en vddd 0 clock_buffer
+cload clk_out 0 100f
+
+* CRYSTAL PINS
+* The bench crystal's pin strays count in the load. Its shunt capacitance does not,
+* because it sits between the two sides.
+cpin_xi xi 0 1p
+cpin_xo xo 0 1p
+
+* TEST SOURCES
+* Each side is driven through a 1 F coupling capacitor, so the amplifier keeps its own
+* operating point and the other side is an ac ground.
+vtest_xi drive_xi 0 dc 0 ac 1
+vtest_xo drive_xo 0 dc 0 ac 0
+ccouple_xi drive_xi xi 1
+ccouple_xo drive_xo xo 1
+
+.control
+op
+let vd = v(vddd)
+set vdigital = "$&vd"
+let omega = 2*pi*40e6
+set w = "$&omega"
+
+set code = 0
+repeat 64
+  let b = $code
+  let level = $vdigital*(b - 2*floor(b/2))
+  alter vcode0 dc = $&level
+  let b = floor(b/2)
+  let level = $vdigital*(b - 2*floor(b/2))
+  alter vcode1 dc = $&level
+  let b = floor(b/2)
+  let level = $vdigital*(b - 2*floor(b/2))
+  alter vcode2 dc = $&level
+  let b = floor(b/2)
+  let level = $vdigital*(b - 2*floor(b/2))
+  alter vcode3 dc = $&level
+  let b = floor(b/2)
+  let level = $vdigital*(b - 2*floor(b/2))
+  alter vcode4 dc = $&level
+  let b = floor(b/2)
+  let level = $vdigital*(b - 2*floor(b/2))
+  alter vcode5 dc = $&level
+
+  alter vtest_xi acmag = 1
+  alter vtest_xo acmag = 0
+  ac lin 1 40meg 40meg
+  let c = imag(-i(vtest_xi))/$w
+  set c_xi = "$&c"
+  alter vtest_xi acmag = 0
+  alter vtest_xo acmag = 1
+  ac lin 1 40meg 40meg
+  let c = imag(-i(vtest_xo))/$w
+  set c_xo = "$&c"
+
+  if $code = 0
+    set first_xi = $c_xi
+    set first_xo = $c_xo
+    set high_xi = -1
+    set low_xi = 1
+    set high_xo = -1
+    set low_xo = 1
+  else
+    let step = $c_xi - $last_xi
+    if step > $high_xi
+      set high_xi = "$&step"
+    end
+    if step < $low_xi
+      set low_xi = "$&step"
+    end
+    let step = $c_xo - $last_xo
+    if step > $high_xo
+      set high_xo = "$&step"
+    end
+    if step < $low_xo
+      set low_xo = "$&step"
+    end
+  end
+  set last_xi = $c_xi
+  set last_xo = $c_xo
+  let next = $code + 1
+  set code = "$&next"
+end
+
+* WORST STEP AGAINST EACH SIDE'S MEAN STEP
+let lsb_xi = ($last_xi - $first_xi)/63
+let lsb_xo = ($last_xo - $first_xo)/63
+let dnl = vector(4)
+let dnl[0] = abs($high_xi/lsb_xi - 1)
+let dnl[1] = abs($low_xi/lsb_xi - 1)
+let dnl[2] = abs($high_xo/lsb_xo - 1)
+let dnl[3] = abs($low_xo/lsb_xo - 1)
+let worst = vecmax(dnl)
+let c0_xi = $first_xi*1e12
+let c63_xi = $last_xi*1e12
+let c0_xo = $first_xo*1e12
+let c63_xo = $last_xo*1e12
+let lsb_xi_ff = lsb_xi*1e15
+let lsb_xo_ff = lsb_xo*1e15
+echo "dnl_max_lsb = $&worst"
+echo "c_code0_pf_xi = $&c0_xi"
+echo "c_code63_pf_xi = $&c63_xi"
+echo "c_code0_pf_xo = $&c0_xo"
+echo "c_code63_pf_xo = $&c63_xo"
+echo "lsb_ff_xi = $&lsb_xi_ff"
+echo "lsb_ff_xo = $&lsb_xo_ff"
+.endc
+.end

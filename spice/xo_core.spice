@@ -1,0 +1,34 @@
+.include spice/xo_amp.spice
+.include spice/xo_cap_array.spice
+
+* CRYSTAL OSCILLATOR CORE
+.subckt xo_core xi xo vreg vss en code0 code1 code2 code3 code4 code5 ibias
+
+* ENABLE
+xinvert_n en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xinvert_p en_b en vreg vreg sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* AMPLIFIER
+xamp xi xo vreg vss en en_b ibias xo_amp
+
+* LOAD ARRAYS
+xarray_in xi code0 code1 code2 code3 code4 code5 vhalf vss xo_cap_array
+xarray_out xo code0 code1 code2 code3 code4 code5 vhalf vss xo_cap_array
+
+* FIXED LOAD
+xfixed_in0 xi vss cap_cmim w=52.72u l=52.72u ; with the pin, 12 pF a side at code 0
+xfixed_in1 xi vss cap_cmim w=52.72u l=52.72u
+xfixed_out0 xo vss cap_cmim w=58.46u l=58.46u
+xfixed_out1 xo vss cap_cmim w=58.46u l=58.46u
+
+* PLATE BIAS
+xheader divider_top en_b vreg vreg sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; off with en low
+xdivider_top divider_top vhalf vss rhigh w=0.5u l=41.7u ; vhalf at 0.55 vreg, the centre of the plate swing
+xdivider_bottom vhalf vss vss rhigh w=0.5u l=50.9u
+xbypass vhalf vss cap_cmim w=36u l=36u
+
+* WIRING
+xwire_in xi vss cparasitic c=100f
+xwire_out xo vss cparasitic c=100f
+xwire_half vhalf vss cparasitic c=30f
+.ends xo_core
