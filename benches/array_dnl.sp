@@ -1,10 +1,10 @@
 Luaxo load array capacitance and step DNL at 40 MHz
 
-* SUPPLIES AND BIAS
-* vreg is ideal at its nominal 1.2 V so that only the arrays set the steps.
-vregulated vreg 0 1.2
+.include spice/luaxo.spice
+
+* SUPPLIES
+vsupply vdd 0 {vdd}
 vdigital vddd 0 {vddd}
-ibias 0 bias 5u
 
 * ENABLE AND CODE
 ven en_drive 0 {vddd}
@@ -22,9 +22,8 @@ rcode3 code3_drive code3 1k
 rcode4 code4_drive code4 1k
 rcode5 code5_drive code5 1k
 
-* CORE AND BUFFER
-xcore xi xo vreg 0 en code0 code1 code2 code3 code4 code5 bias xo_core
-xbuffer xi clk_out en vddd 0 clock_buffer
+* MACRO
+xluaxo vdd vddd 0 xi xo en code0 code1 code2 code3 code4 code5 clk_out luaxo
 cload clk_out 0 100f
 
 * CRYSTAL PINS
