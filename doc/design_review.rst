@@ -27,6 +27,8 @@ First review
      - Blocks the span and the trim
      - Off plates float at 40 MHz. Each bit's plates return to a bypassed
        vreg/2 node through rhigh of at least 100 times the bit's reactance.
+       As built, every bit has the same 301 k, which is 10 times the LSB's
+       reactance and over 300 times the MSB's (see the design notes).
      - core_ac and array_dnl over all 64 codes, and the off-plate extremes
        that xo_run prints at code 42
    * - 2
@@ -72,8 +74,8 @@ First review
        point, so the supply chain started from zero and was not up by the end
        of the run.
      - Blocks main_typical
-     - xo_run starts from the operating point and kicks the motional
-       capacitor with 5 pC in 1 ns.
+     - xo_run starts from the operating point and moves 5 pC from the
+       motional capacitor onto xi in 1 ns.
      - main_typical and main_corners
    * - 8
      - Two 10-minute transients at every corner made CI about 55 minutes on
@@ -130,7 +132,8 @@ gave four more cases. Each was run where the part exists.
      - The amplifier is sized for rneg at vreg of 1.14 V at slow_cold, and
        core_ac also runs the core with the reference at its lowest permitted
        value.
-     - rneg_low_vreg, a row of the project's own, at every corner
+     - rneg_low_vreg and vreg_level, rows of the project's own, at every
+       corner
    * - 4
      - sustain_ratio was not defined, and either simple reading passes a
        circuit with no gain or a stuck buffer.

@@ -1,0 +1,103 @@
+Design notes
+============
+
+These notes keep each failure that we met while building the first cut, with its
+cause and the fix that went in. Every figure here is from a schematic run with
+``signoff sim`` on the bench named beside it.
+
+Bandgap
+-------
+
+- The first core gave a flat reference near 1.04 V, not 1.20 V. The SiGe
+  junction of npn13G2 has a lower extrapolated bandgap than a silicon diode, so
+  the usual PTAT-plus-VBE sum is flat at a lower level. We added a VBE/Rc share
+  to the core current, which scales the flat output up to 1.20 V.
+- Output noise was about 180 nV/rtHz at 100 kHz (bg_noise), far above what the
+  filter and the LDO could absorb. The mirror and the core devices were small.
+  We made the mirror devices long and wide and raised the core current, which
+  brought it to about 51 nV/rtHz before the noise capacitor.
+- The self-biased loop stayed in its zero-current state when the cascode bias
+  had no current of its own (bg_start). The start-up branch now also kicks the
+  cascode bias node, and lets go once the mirror carries current.
+- The reference filter drew up to 2 uA from the core while it charged, which
+  pulled vref down and stretched the settling. vref is now driven by a follower
+  whose load is a copy of the output branch, so its gate-source drop cancels.
+- A noise capacitor across the whole output resistor slowed start-up beyond the
+  limit. It now sits across R2 alone, where it charges by the PTAT drop only.
+- A MIM noise capacitor spread too much over the corners for the settling
+  limit, and was large. About 36 pF of accumulation-mode PMOS replaced it.
+- At fast_hot with vdd at 2.97 V the mirror devices went into triode and vref
+  fell. Their W/L was changed so that every mirror device keeps its saturation
+  margin at the lowest supply.
+- In the start-up bench the measure lines used ``>`` and ``<`` inside ``let``,
+  which ngspice takes as output redirection, so the figure was written to a file
+  named after the threshold. The comparisons now use ``gt`` and ``lt``.
+- The zero-state start-up run first used a second copy of the bandgap with its
+  own mismatch, so its settling did not belong to the cell under test. One copy
+  is now held in the zero-current state by bench switches and released with vdd
+  already up.
+- The emitter area of npn13G2 has about 10% sigma in mismatch. The unit and
+  ratioed transistors are now parallel instances of one device, so the ratio
+  averages over the instances.
+
+LDO
+---
+
+- The folding nodes of the error amplifier sat too low, and their current
+  sources went into triode at slow_cold (ldo_loop). The folding cascode bias now
+  comes from a long diode (l = 18 um) that places them with margin.
+- The PMOS cascode bias likewise left too little headroom, and its diode was
+  lengthened to l = 4 um.
+- Output noise was 27 nV/rtHz at 100 kHz with a small input pair (ldo_noise),
+  mostly the pair's flicker noise. A 160/1 um pair at 32 uA brought it to about
+  13 to 22 nV/rtHz over the corners.
+- With 1 mA of load the phase margin was 25 degrees, because the zero of Rc and
+  Cc fell below the pass device's pole. Rc went from 10 k to 4.7 k and Cc from
+  15.9 to 8.4 pF, giving 106 to 117 degrees at 1 mA and 62 to 70 degrees at no
+  load.
+- The MOS decoupling first had its ports in the wrong order, so the gate sat at
+  vss and the capacitor did nothing. The kit's MOS takes d g s b, and the
+  instances were rewritten in that order.
+- ngspice returns the noise integrals as scalars in the noise1 plot, not as
+  vectors of the noise2 plot. The noise bench now reads the spectral density
+  from noise1 at 100 kHz.
+
+Oscillator core
+---------------
+
+- A plain self-biased inverter had too little gm for its current at slow_cold,
+  so rneg at code 63 fell short (core_ac). The NMOS gate is now ac-coupled from
+  xi and mirrors 64 times the bandgap's core bias, so the current is set by the
+  reference rather than by the inverter's trip point.
+- Plate resistors scaled to each bit's reactance put about 40 fF of rhigh
+  capacitance on the LSB plate and gave 0.44 LSB of DNL (array_dnl). Every bit
+  now has the same 301 k resistor. That is 10 times the LSB's reactance and
+  over 300 times the MSB's, so bits 0 to 3 fall short of the plan's 100 times.
+  An off LSB then keeps about 1% of its capacitance, and the six resistors
+  draw about 20 uS from a pin at code 0, some 2 Ohm of loss, as the plan's
+  scaled set would. array_dnl and core_ac measure the result.
+- An on bit's plate drew current from the vreg/2 node through its hold
+  resistor, which pulled that node down as more bits turned on. A PMOS in each
+  bit's hold path now turns off while the bit is on.
+- With the amplifier disabled, leakage through the bias resistor held xi away
+  from vreg. A 5 M feedback resistor now sets both pins when the core is off.
+- A weaker hold with a smaller rhigh was tried. It rectified the swing on the
+  off plates and moved their mean, so it was dropped.
+- The LSB switch was made of two fingers so that its drain area, and so its
+  off-state capacitance, steps in proportion with the higher bits.
+
+Whole circuit
+-------------
+
+- When clock edges fell close to the crystal's zero crossings, counting clock
+  edges in each crystal cycle gave an ambiguous count, and sustain_ratio was
+  set to 0 for a working circuit (xo_run). The measurement now checks each
+  clock period against the crystal period, which must lie between 0.75 and 1.25
+  of it.
+- The bench crystal's kick first put its charge on the motional capacitor from
+  xo. The ringing then carried a mean charge of the kick onto xi, which moved
+  the mean of xi from 0.75 V to about 0.39 V and decayed only with the 5 M bias
+  resistor. The kick now moves its charge onto xi, so the ringing takes it back
+  and the pins keep their bias.
+- The array bench first fed the core from an ideal 1.2 V rail and an ideal bias
+  current. It now runs the whole chain from vdd, as every other bench does.
