@@ -1,6 +1,5 @@
 CONFIG := signoff/luaxo.toml
 CORNER ?= tt
-CROSSINGS := slow_hot fast_cold fast_hot_low typ_wcs typ_bcs
 
 .PHONY: test unit signoff run bench clean
 
