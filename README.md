@@ -1,0 +1,154 @@
+# Luaxo
+
+Luaxo is a 40 MHz Pierce crystal-oscillator hard macro on IHP SG13G2, made
+as the reference clock of a SerDes PLL. The core runs from a quiet 1.2 V rail.
+A self-biased bandgap on npn13G2 sets 1.2 V, an rhigh and MIM filter with a
+10 kHz corner removes its noise above the loop bandwidth, and a unity-feedback
+LDO with an NMOS source follower supplies the amplifier and the load arrays.
+The noise that reaches the crystal loop is then that of the filtered reference
+and of the LDO's error amplifier alone.
+
+The amplifier is a complementary inverter on sg13_lv whose NMOS gate is
+ac-coupled from xi and biased from the bandgap, so its current follows the
+reference at every corner. Two 6-bit binary-weighted cap_cmim arrays span
+12 to 20 pF a side, and a self-biased slicer on vddd squares xi into clk_out.
+
+## Bench crystal
+
+Every bench uses one crystal model, placed outside the macro.
+
+| Parameter | Value |
+|---|---|
+| Series frequency | 40.000 MHz |
+| Motional resistance Rm | 30 Ohm |
+| Motional capacitance Cm | 5 fF |
+| Motional inductance Lm | 3.1663 mH |
+| Shunt capacitance C0 | 2 pF |
+| Package and ESD, pin to pin | 0.2 pF |
+| Pin to vss, each pin | 1 pF |
+| Q | about 26,500 |
+
+With 12 to 20 pF a side this pulls the crystal by about 100 ppm, so one LSB
+is between 1 and 2.5 ppm. The drive level stays below 200 uW.
+
+## Blocks
+
+```
+ vdd 2.97-3.63 V                                          vddd 1.08-1.32 V
+   |                                                         |
+ bandgap --vref--> ref_filter --vfilt--> ldo --vreg--+   clock_buffer --> clk_out
+   |ibias_ldo ---------------------------^           |       ^ (ac coupled)
+   |ibias_core --------------------------------> xo_core ----+
+                                              xi o--|crystal|--o xo
+```
+
+| Block | File | Function |
+|---|---|---|
+| bandgap | spice/bandgap.spice | Self-biased ΔVBE cell on npn13G2 with a low-voltage cascode mirror, start-up branch and follower output, two PTAT bias currents |
+| ref_filter | spice/ref_filter.spice | rhigh and cap_cmim, 10 kHz |
+| ldo | spice/ldo.spice | Folded-cascode error amplifier, NMOS source follower, series RC compensation, vreg decoupling |
+| xo_amp | spice/xo_amp.spice | Complementary Pierce inverter with feedback resistor and enable |
+| xo_cap_array | spice/xo_cap_array.spice | 6-bit binary cap_cmim load array with switches and floating off plates |
+| xo_core | spice/xo_core.spice | Amplifier, both arrays and the plate-bias divider |
+| clock_buffer | spice/clock_buffer.spice | Ac-coupled self-biased slicer, enable gate and output driver |
+| luaxo | spice/luaxo.spice | Top level |
+
+## Ports
+
+| Port | Direction | Domain | Use |
+|---|---|---|---|
+| vdd | supply | 2.97 to 3.63 V | bandgap, filter and LDO |
+| vddd | supply | 1.08 to 1.32 V | clock buffer, code and enable inputs |
+| vss | ground | | common ground and substrate |
+| xi, xo | analog | vreg | crystal pins |
+| en | input | vddd | 1 runs the amplifier and the buffer |
+| code[5:0] | input | vddd | load code, 0 is 12 pF and 63 is 20 pF a side |
+| clk_out | output | vddd | 40 MHz square wave |
+
+## Results
+
+All figures below come from one run of `signoff run signoff/luaxo.toml` on
+commit 2eedb83, on the schematic netlists of every block (no layout has been
+drawn yet). The verdict of that run was `SIGNOFF OPEN`: every row on
+transistors is met, and the rows of the parts not yet built stand in
+`signoff/pending`. Rows marked "project" are the project's own, added from the
+plan's budgets and its second review. array_dnl takes the worst of 20
+fixed-seed mismatch samples at typical; array_dnl_corners runs nominal devices
+at every corner.
+
+| Row | Limit | tt | slow_cold | fast_hot | Unit | Netlist | Run |
+|---|---|---|---|---|---|---|---|
+| main_typical (sustain_ratio) | at least 1 | 1.178 | | | | schematic | signoff run |
+| main_corners (sustain_ratio) | at least 1 | 1.178 | 1.190 | 1.160 | | schematic | signoff run |
+| rneg, worst of 64 codes | at least 150 | 249.0 | 219.2 | 277.8 | Ohm | schematic | signoff run |
+| idd_total, trim engine not in the circuit yet | at most 1.5 at tt | 0.824 | 0.816 | 0.884 | mA | schematic | signoff run |
+| bandgap_startup | at most 20 | 14.91 | 14.21 | 15.06 | us | schematic | signoff run |
+| bandgap_vce | at most 1.5 | 0.741 | 0.820 | 0.640 | V | schematic | signoff run |
+| ldo_phase_margin, no load | at least 50 | 63.1 | 70.0 | 62.2 | deg | schematic | signoff run |
+| ldo_phase_margin, 1 mA | at least 50 | 112.9 | 116.7 | 106.4 | deg | schematic | signoff run |
+| ldo_settle | at most 200 | 76.5 | 120.2 | 44.8 | us | schematic | signoff run |
+| ldo_peak | at most 1.32 | 1.200 | 1.199 | 1.197 | V | schematic | signoff run |
+| ldo_noise | at most 30 | 16.9 | 13.6 | 22.4 | nV/rtHz | schematic | signoff run |
+| ldo_psrr | at least 30 | 72.7 | 66.0 | 73.3 | dB | schematic | signoff run |
+| array_dnl, 20 samples | at most 0.5 | 0.189 | | | LSB | schematic | signoff run |
+| array_dnl_corners (project) | at most 0.5 | 0.177 | 0.144 | 0.240 | LSB | schematic | signoff run |
+| rneg_low_vreg, vreg at 1.164 V (project) | at least 150 | 246.7 | 216.6 | 276.0 | Ohm | schematic | signoff run |
+| vreg_level (project) | 1.164 to 1.236 | 1.200 | 1.199 | 1.197 | V | schematic | signoff run |
+| bandgap_noise (project) | at most 60 | 48.8 | 44.9 | 51.2 | nV/rtHz | schematic | signoff run |
+| bandgap_psrr (project) | at least 30 | 44.3 | 43.0 | 45.2 | dB | schematic | signoff run |
+
+The idd_total figure is the current of the bandgap, filter, LDO, core and
+clock buffer. The trim engine is not in this circuit yet, so its idle current
+is not included. The specification holds idd_total at typical only, and the
+other corners are printed for information.
+
+The same run of xo_run, at code 42 with the crystal kicked to about half its
+final amplitude, also printed these figures. The amplitude was still rising at
+the end of the 8 us run, so the swings are not the settled values.
+
+| Figure | tt | slow_cold | fast_hot | Unit |
+|---|---|---|---|---|
+| Frequency | 40.012 | 40.011 | 40.013 | MHz |
+| clk_out duty cycle | 0.490 | 0.495 | 0.491 | |
+| xi swing, peak to peak | 0.505 | 0.488 | 0.520 | V |
+| xo swing, peak to peak | 1.123 | 1.112 | 1.129 | V |
+| Motional current amplitude, late window | 1.55 | 1.57 | 1.52 | mA |
+| Highest off-plate voltage | 1.163 | 1.167 | 1.140 | V |
+| Lowest off-plate voltage | 0.002 | 0.048 | -0.095 | V |
+
+At fast_hot the lowest off plate goes 95 mV below vss, so the switch's drain
+junction is forward-biased by that much at the peaks. At 95 mV and 105 C a
+junction carries only about 20 times its saturation current, but the margin
+will shrink as the amplitude settles, and the settled swing has not been run
+yet.
+
+The rows not yet met are those of the real-number model, the trim engine and
+its flow, and the supply phase-noise estimate, none of which is built yet.
+`signoff/pending` lists each with its reason.
+
+The whole CI (`.ci/run` on a clean clone, eight cores) took CIWALL.
+
+## Use
+
+The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with the
+kit's OSDI models, Python 3 with NumPy, and `signoff`, the sign-off command
+that judges every row of the specification. Only a run whose last line is
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+stands in `signoff/pending`, which lists every row not yet met and every part
+not yet built.
+
+Two commands do all the set-up and the work:
+
+```
+make run        # the whole circuit at typical (CORNER=slow_cold or fast_hot for the others)
+.ci/run         # installs what is missing, then the tests and the whole sign-off (make test)
+```
+
+One bench at one corner runs with `make bench BENCH=ldo_loop CORNER=fast_hot`.
+
+## Documents
+
+- doc/design_review.rst keeps the findings of the plan's reviews and the run
+  that covers each.
+- doc/design_notes.rst keeps each design failure met so far, with its cause
+  and fix.
