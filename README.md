@@ -113,8 +113,8 @@ the end of the 8 us run, so the swings are not the settled values.
 | xi swing, peak to peak | 0.505 | 0.488 | 0.520 | V |
 | xo swing, peak to peak | 1.123 | 1.112 | 1.129 | V |
 | Motional current amplitude, late window | 1.55 | 1.57 | 1.52 | mA |
-| Highest off-plate voltage | 1.163 | 1.167 | 1.140 | V |
-| Lowest off-plate voltage | 0.002 | 0.048 | -0.095 | V |
+| Highest off-plate voltage, last microsecond | 1.163 | 1.167 | 1.140 | V |
+| Lowest off-plate voltage, last microsecond | 0.002 | 0.048 | -0.095 | V |
 
 At fast_hot the lowest off plate goes 95 mV below vss, so the switch's drain
 junction is forward-biased by that much at the peaks. At 95 mV and 105 C a
@@ -126,7 +126,8 @@ The rows not yet met are those of the real-number model, the trim engine and
 its flow, and the supply phase-noise estimate, none of which is built yet.
 `signoff/pending` lists each with its reason.
 
-The whole CI (`.ci/run` on a clean clone, eight cores) took CIWALL.
+The whole CI, `.ci/run` on a clean clone of commit 2add8cd with an empty HOME
+on eight cores, took 724 s and ended with `SIGNOFF OPEN`.
 
 ## Use
 
