@@ -12,6 +12,10 @@ xbg vddbg 0 vref ibias_ldo ibias_core bandgap
 xfilter vref vfilt 0 ref_filter
 xwire vfilt 0 cparasitic c=50f
 
+* BIAS LINES
+xwire_bias_ldo ibias_ldo 0 cparasitic c=30f
+xwire_bias_core ibias_core 0 cparasitic c=40f
+
 * BIAS LOADS
 vldo ibias_ldo ldo_diode 0
 xldo ldo_diode ldo_diode 0 0 sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -20,6 +20,10 @@ xcore xi xo vreg 0 en code0 code1 code2 code3 code4 code5 ibias_core xo_core
 xbuffer xi clk_out en vddd 0 clock_buffer
 cload clk_out 0 100f
 
+* BIAS LINES
+xwire_bias_ldo ibias_ldo 0 cparasitic c=30f
+xwire_bias_core ibias_core 0 cparasitic c=40f
+
 .control
 op
 let vd = v(vddd)

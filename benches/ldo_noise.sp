@@ -22,6 +22,10 @@ rcode4 code_drive code4 1k
 rcode5 code_drive code5 1k
 xcore xi xo vreg 0 en code0 code1 code2 code3 code4 code5 ibias_core xo_core
 
+* BIAS LINES
+xwire_bias_ldo ibias_ldo 0 cparasitic c=30f
+xwire_bias_core ibias_core 0 cparasitic c=40f
+
 .control
 op
 
