@@ -101,3 +101,11 @@ Whole circuit
   and the pins keep their bias.
 - The array bench first fed the core from an ideal 1.2 V rail and an ideal bias
   current. It now runs the whole chain from vdd, as every other bench does.
+- Adding 30 and 40 fF of wiring to the two bias lines at the end of the top
+  level doubled the time of xo_run at slow_cold, from 13 to 25 minutes, with
+  the same timepoints and iterations. The sparse solver's ordering took 9765
+  fill-ins instead of 3047, and factoring took six times as long. The KLU
+  solver avoided this but failed the operating point at fast_hot. Each wire
+  now stands just ahead of the block that it feeds, which gives 969, 1395 and
+  2129 fill-ins at tt, slow_cold and fast_hot, against 1279, 3047 and 2121
+  without the wiring (0.1 us runs with ``rusage``).
