@@ -67,14 +67,14 @@ is between 1 and 2.5 ppm. The drive level stays below 200 uW.
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/luaxo.toml` on
-commit 2eedb83, on the schematic netlists of every block (no layout has been
-drawn yet). The verdict of that run was `SIGNOFF OPEN`: every row on
+All figures below come from one run of `signoff run signoff/luaxo.toml`
+within `.ci/run` on commit a7cd7be, on the schematic netlists of every block
+(no layout has been drawn yet). The verdict of that run was `SIGNOFF OPEN`: every row on
 transistors is met, and the rows of the parts not yet built stand in
 `signoff/pending`. Rows marked "project" are the project's own, added from the
 plan's budgets and its second review. array_dnl takes the worst of 20
-fixed-seed mismatch samples at typical; array_dnl_corners runs nominal devices
-at every corner.
+fixed-seed mismatch samples at typical, and array_dnl_corners runs nominal
+devices at every corner.
 
 | Row | Limit | tt | slow_cold | fast_hot | Unit | Netlist | Run |
 |---|---|---|---|---|---|---|---|
@@ -91,7 +91,7 @@ at every corner.
 | ldo_noise | at most 30 | 16.9 | 13.6 | 22.4 | nV/rtHz | schematic | signoff run |
 | ldo_psrr | at least 30 | 72.7 | 66.0 | 73.3 | dB | schematic | signoff run |
 | array_dnl, 20 samples | at most 0.5 | 0.189 | | | LSB | schematic | signoff run |
-| array_dnl_corners (project) | at most 0.5 | 0.177 | 0.144 | 0.240 | LSB | schematic | signoff run |
+| array_dnl_corners (project) | at most 0.5 | 0.178 | 0.144 | 0.239 | LSB | schematic | signoff run |
 | rneg_low_vreg, vreg at 1.164 V (project) | at least 150 | 246.7 | 216.6 | 276.0 | Ohm | schematic | signoff run |
 | vreg_level (project) | 1.164 to 1.236 | 1.200 | 1.199 | 1.197 | V | schematic | signoff run |
 | bandgap_noise (project) | at most 60 | 48.8 | 44.9 | 51.2 | nV/rtHz | schematic | signoff run |
@@ -126,8 +126,8 @@ The rows not yet met are those of the real-number model, the trim engine and
 its flow, and the supply phase-noise estimate, none of which is built yet.
 `signoff/pending` lists each with its reason.
 
-The whole CI, `.ci/run` on a clean clone of commit 2add8cd with an empty HOME
-on eight cores, took 724 s and ended with `SIGNOFF OPEN`.
+The whole CI, `.ci/run` on a clean clone of commit a7cd7be with an empty HOME
+on eight cores, took 746 s and ended with `SIGNOFF OPEN`.
 
 ## Use
 
