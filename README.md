@@ -91,7 +91,7 @@ devices at every corner.
 | ldo_noise | at most 30 | 16.9 | 13.6 | 22.4 | nV/rtHz | schematic | signoff run |
 | ldo_psrr | at least 30 | 72.7 | 66.0 | 73.3 | dB | schematic | signoff run |
 | array_dnl, 20 samples | at most 0.5 | 0.189 | | | LSB | schematic | signoff run |
-| array_dnl_corners (project) | at most 0.5 | 0.178 | 0.144 | 0.239 | LSB | schematic | signoff run |
+| array_dnl_corners (project) | at most 0.5 | 0.178 | 0.144 | 0.240 | LSB | schematic | signoff run |
 | rneg_low_vreg, vreg at 1.164 V (project) | at least 150 | 246.7 | 216.6 | 276.0 | Ohm | schematic | signoff run |
 | vreg_level (project) | 1.164 to 1.236 | 1.200 | 1.199 | 1.197 | V | schematic | signoff run |
 | bandgap_noise (project) | at most 60 | 48.8 | 44.9 | 51.2 | nV/rtHz | schematic | signoff run |
