@@ -4,12 +4,12 @@ bg_noise: bandgap output noise and supply rejection at 100 kHz
 vsupply vdd 0 {vdd} ac 1
 xbg vdd 0 vref ibias_ldo ibias_core bandgap
 xfilter vref vfilt 0 ref_filter
+xldo ibias_ldo ibias_ldo 0 0 sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcore ibias_core ibias_core 0 0 sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * BIAS LINES
 xwire_bias_ldo ibias_ldo 0 cparasitic c=30f
 xwire_bias_core ibias_core 0 cparasitic c=40f
-xldo ibias_ldo ibias_ldo 0 0 sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xcore ibias_core ibias_core 0 0 sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 .control
 set num_threads=1

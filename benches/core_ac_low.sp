@@ -5,8 +5,6 @@ Luaxo core negative resistance at 40 MHz over the load codes, at the lowest perm
 * vreg sits at that level less the LDO's own error. The bandgap still supplies the
 * bias currents of the LDO and the core, as it does in the macro.
 
-.include spice/luaxo.spice
-
 * SUPPLIES
 vsupply vdd 0 {vdd}
 vdigital vddd 0 {vddd}
