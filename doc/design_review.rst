@@ -143,3 +143,83 @@ gave four more cases. Each was run where the part exists.
        every crystal cycle in the last microsecond.
      - main_typical and main_corners, and the tests of the xo_run
        measurement
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit, with every transistor row met on the schematic at
+the three corners, was read as netlists and waveforms, and runs were made on
+it. The parts of the plan still to be built (settled amplitude, trim engine,
+model, core layout, faults, crossings) then went to a reviewer who had the
+requirements and the plan only. A1 to A4 bear on the circuit and the core
+layout. A5 to A7 bear on the model, the trim engine and the phase-noise
+estimate, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - xo_run kicked the crystal with 5 pC, but at typical 15 pC neither
+       grew nor decayed and 10 pC still grew by 4%. The main rows were
+       judged at a third of the settled charge, and the drive level below
+       200 uW that the README claimed was about 210 uW at the settled
+       amplitude. An 8 us run gives a growth rate only, because the
+       amplitude time constant is 211 us.
+     - Main rows judged far from the final amplitude, and an untrue figure
+     - ``make amplitude`` brackets the settled charge at each corner with
+       two kicks and interpolates the zero-growth charge in ln Q. xo_run
+       kicks at about 80% of the smallest settled charge. The drive level is
+       stated as the circuit gives it, and a regulated mode is later work.
+     - AMPLITUDE_RUN
+   * - A2
+     - At fast_hot with 10 pC the off plates reached -0.19 and 1.21 V, and
+       xi swung 1.38 V peak to peak on a 1.2 V rail at the settled
+       amplitude, so junctions forward-bias at the peaks.
+     - Loss and reliability at the settled amplitude
+     - PLATE_FIX
+     - The extremes that ``make amplitude`` prints at every corner
+   * - A3
+     - Mismatch of the untrimmed bandgap and of the LDO was run nowhere on
+       vreg, while rneg_low_vreg assumes vreg within 3%.
+     - Low, because the NMOS current is mirrored from the bandgap
+     - MISMATCH_FIX
+     - vreg_mismatch (20 samples at every corner) and rneg_low_vreg
+   * - A4
+     - The corners were never crossed (slow and cold at the highest supply,
+       fast and hot at the lowest, sf and fs, passives against transistors).
+     - Closes the corners
+     - Crossing corners in a configuration outside the sign-off set, each
+       block's shortest bench run once and recorded. Slow and hot is kept as
+       the project rows rneg_hot and bandgap_startup_hot at every corner.
+     - ``make crossings`` and the crossings record
+   * - A5
+     - A model that takes each bit's capacitance from the netlist that it is
+       compared with copies any weighting, so code bits 4 and 5 swapped give
+       0% error, and the planted model fault could not be caught.
+     - High for the model_agreement row
+     - The model takes only C(0), the mean LSB and the xi to xo
+       capacitance at each pin, and bit k is exactly 2^k LSB.
+     - model_agreement and its planted fault, not built yet (pending)
+   * - A6
+     - The trim was judged at the searched code and never at the fuses, so
+       reversed fuse bits or a reset inside the fuse_prog pulse leave a part
+       57 to 63 ppm off while bench and tester pass it.
+     - High, every trimmed part takes this path
+     - The procedure resets after trim_done and measures again at
+       fuse_code. The bench models a fuse array and plants a reset inside
+       the pulse, which must be rejected.
+     - trim_bench, not built yet (pending)
+   * - A7
+     - Pushing from two 3 us transients is below the integrator's step
+       error, and dividing a pushing by the 100 kHz offset understates phase
+       modulation of the loop by 42 dB.
+     - Medium, the only figure behind the noise-filtered supply
+     - dphi/dV from one transient with a 100 mV supply step, and
+       S_phi = (dphi/dV x v_n)^2, labelled an estimate.
+     - pn_supply (stretch row supply_phase_noise), not built yet (pending)
