@@ -176,19 +176,22 @@ estimate, which are not built yet.
        two kicks and interpolates the zero-growth charge in ln Q. xo_run
        kicks at about 80% of the smallest settled charge. The drive level is
        stated as the circuit gives it, and a regulated mode is later work.
-     - AMPLITUDE_RUN
+     - ``make amplitude``, main_typical and main_corners
    * - A2
      - At fast_hot with 10 pC the off plates reached -0.19 and 1.21 V, and
        xi swung 1.38 V peak to peak on a 1.2 V rail at the settled
        amplitude, so junctions forward-bias at the peaks.
      - Loss and reliability at the settled amplitude
-     - PLATE_FIX
+     - A plate or pin that goes more than 0.3 V beyond a rail at any
+       corner is mended by centring the plate bias or limiting the swing.
      - The extremes that ``make amplitude`` prints at every corner
    * - A3
      - Mismatch of the untrimmed bandgap and of the LDO was run nowhere on
        vreg, while rneg_low_vreg assumes vreg within 3%.
      - Low, because the NMOS current is mirrored from the bandgap
-     - MISMATCH_FIX
+     - An operating-point bench of the chain runs 20 fixed-seed samples at
+       every corner, and core_ac_low runs at the lower of 1.164 V and the
+       slow_cold mean less three sigma.
      - vreg_mismatch (20 samples at every corner) and rneg_low_vreg
    * - A4
      - The corners were never crossed (slow and cold at the highest supply,
