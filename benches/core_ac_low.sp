@@ -4,6 +4,11 @@ Luaxo core negative resistance at 40 MHz over the load codes, at the lowest perm
 * reference from a bench source at 1.164 V in place of the filtered bandgap, so that
 * vreg sits at that level less the LDO's own error. The bandgap still supplies the
 * bias currents of the LDO and the core, as it does in the macro.
+*
+* The level is the lower of 1.164 V and the mismatch spread's mean less three sigma at
+* slow_cold. `signoff sim signoff/luaxo.toml vreg_op --corner slow_cold --samples 20`
+* on commit 08bb8c4 gave a mean of 1.2003 V and a sigma of 5.0 mV over the 20 samples,
+* which is 1.185 V, so 1.164 V is kept.
 
 * SUPPLIES
 vsupply vdd 0 {vdd}
