@@ -125,14 +125,22 @@ def measure(data):
         "duty_cycle": duty_cycle(time, data["clk_out"], data["vddd_rail"], *late) if clocked else 0.0,
         "xi_swing_v": np.ptp(data["xi"][inside]),
         "xo_swing_v": np.ptp(data["xo"][inside]),
+        "xi_min_v": data["xi"][inside].min(),
+        "xi_max_v": data["xi"][inside].max(),
+        "xo_min_v": data["xo"][inside].min(),
+        "xo_max_v": data["xo"][inside].max(),
         "idd_vdd_ma": supply[0] * 1e3,
         "idd_vddd_ma": supply[1] * 1e3,
         "idd_total_ma": sum(supply) * 1e3,
     }
+    if "vreg_rail" in data:
+        figures["vreg_v"] = data["vreg_rail"][inside].mean()
+
+    # The kick throws xi by about a volt, so plate extremes come from the late window only.
     plates = [name for name in data if name.startswith("plate")]
     if plates:
-        figures["plate_max_v"] = max(data[name].max() for name in plates)
-        figures["plate_min_v"] = min(data[name].min() for name in plates)
+        figures["plate_max_v"] = max(data[name][inside].max() for name in plates)
+        figures["plate_min_v"] = min(data[name][inside].min() for name in plates)
     return figures
 
 

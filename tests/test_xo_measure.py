@@ -109,6 +109,28 @@ class Figures(unittest.TestCase):
         self.assertAlmostEqual(figures["xi_swing_v"], 0.8, delta=0.01)
         self.assertAlmostEqual(figures["xo_swing_v"], 1.0, delta=0.01)
 
+    def test_pin_extremes(self):
+        figures = xo_measure.measure(waveforms())
+        self.assertAlmostEqual(figures["xi_min_v"], 0.2, delta=0.002)
+        self.assertAlmostEqual(figures["xi_max_v"], 1.0, delta=0.002)
+        self.assertAlmostEqual(figures["xo_min_v"], 0.1, delta=0.002)
+        self.assertAlmostEqual(figures["xo_max_v"], 1.1, delta=0.002)
+
+    def test_regulator_level(self):
+        data = waveforms()
+        data["vreg_rail"] = np.full_like(data["time"], 1.19)
+        self.assertAlmostEqual(xo_measure.measure(data)["vreg_v"], 1.19, delta=1e-6)
+
+    def test_kick_is_left_out_of_the_extremes(self):
+        data = waveforms()
+        time = data["time"]
+        plate = 0.6 + 0.3 * np.sin(2 * np.pi * FREQUENCY * time)
+        plate[(time > 0.5e-6) & (time < 0.6e-6)] = 2.0
+        data["xi"] = np.where((time > 0.5e-6) & (time < 0.6e-6), -0.9, data["xi"])
+        figures = xo_measure.measure(waveforms(plates={"plate_a": plate}) | {"xi": data["xi"]})
+        self.assertAlmostEqual(figures["plate_max_v"], 0.9, delta=0.002)
+        self.assertAlmostEqual(figures["xi_min_v"], 0.2, delta=0.002)
+
     def test_plate_extremes_in_both_orders(self):
         time = np.arange(0.0, LENGTH, STEP)
         low = 0.3 + 0.2 * np.sin(2 * np.pi * FREQUENCY * time)
