@@ -1,6 +1,7 @@
 CONFIG := signoff/luaxo.toml
 CORNER ?= tt
 KICKS ?= 12p,18p
+CODE ?= 42
 JOBS ?= 3
 
 .PHONY: test unit signoff run bench amplitude clean
@@ -24,13 +25,13 @@ run:
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# settled amplitude at every corner, outside CI: make amplitude KICKS=12p,18p JOBS=3
+# settled amplitude at every corner, outside CI: make amplitude KICKS=12p,18p CODE=42 JOBS=3
 # The decaying kick misses main_corners by design, so signoff's status is printed and the
 # script, which fails on any run without figures, decides.
 amplitude:
 	rm -rf build/amplitude
 	@status=0; signoff sim $(CONFIG) xo_run --corner tt,slow_cold,fast_hot --at kick=$(KICKS) \
-		-j $(JOBS) --out build/amplitude || status=$$?; echo "== signoff sim exit status $$status"
+		--at code=$(CODE) -j $(JOBS) --out build/amplitude || status=$$?; echo "== signoff sim exit status $$status"
 	python3 benches/xo_amplitude.py build/amplitude build/amplitude/settled.md
 
 clean:

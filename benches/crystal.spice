@@ -1,8 +1,9 @@
 * 40 MHZ BENCH CRYSTAL
 * fs = 1 / (2 pi sqrt(Lm Cm)) = 40.000 MHz, Q = 2 pi fs Lm / Rm = 26,500.
-* kick is a charge in coulombs moved from the motional capacitor onto xi in 1 ns, a
-* tenth of a quarter period, so that a run starts near its final amplitude. The ringing
-* then carries a mean charge of kick back out of xi, so the pins keep their bias.
+* kick is a charge in coulombs moved from the motional capacitor onto xi in about 1 ns,
+* well inside a quarter period, which starts the motional arm at an amplitude of kick
+* (a current of 2 pi fs kick). The ringing then carries a mean charge of kick back out
+* of xi, so the pins keep their bias.
 .subckt crystal xi xo vss kick=0
 
 * MOTIONAL ARM

@@ -7,8 +7,8 @@ MOTIONAL_RESISTANCE = 30.0
 RAIL_EXCURSION = 0.3
 CORNERS = ("tt", "slow_cold", "fast_hot")
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-FIGURES = ("sustain_ratio", "motional_late_ma", "xi_swing_v", "xi_min_v", "xi_max_v", "xo_swing_v",
-           "xo_min_v", "xo_max_v", "plate_min_v", "plate_max_v", "vreg_v")
+FIGURES = ("sustain_ratio", "motional_late_ma", "xi_swing_v", "xi_min_v", "xi_max_v", "xi_mean_v", "xo_swing_v",
+           "xo_min_v", "xo_max_v", "xo_mean_v", "plate_min_v", "plate_max_v", "vreg_v")
 COLUMNS = (
     ("Corner", None),
     ("Settled charge (pC)", "charge_pc"),
@@ -17,9 +17,11 @@ COLUMNS = (
     ("xi swing (V)", "xi_swing_v"),
     ("xi min (V)", "xi_min_v"),
     ("xi max (V)", "xi_max_v"),
+    ("xi mean (V)", "xi_mean_v"),
     ("xo swing (V)", "xo_swing_v"),
     ("xo min (V)", "xo_min_v"),
     ("xo max (V)", "xo_max_v"),
+    ("xo mean (V)", "xo_mean_v"),
     ("Off plate min (V)", "plate_min_v"),
     ("Off plate max (V)", "plate_max_v"),
     ("Worst excursion (V)", "excursion_v"),
@@ -62,8 +64,9 @@ def read_runs(folder):
     if not bench.is_dir():
         raise AmplitudeError(f"{bench} is missing")
     runs = {}
+    corners = "|".join(sorted(CORNERS, key=len, reverse=True))
     for run in sorted(bench.iterdir()):
-        match = re.fullmatch(r"(\w+?)_kick_(\S+)", run.name)
+        match = re.fullmatch(rf"({corners})_(?:\w+_)?kick_([^_]+)(?:_\w+)?", run.name)
         if not run.is_dir() or not match:
             continue
         post = run / "post.log"

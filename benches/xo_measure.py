@@ -129,6 +129,8 @@ def measure(data):
         "xi_max_v": data["xi"][inside].max(),
         "xo_min_v": data["xo"][inside].min(),
         "xo_max_v": data["xo"][inside].max(),
+        "xi_mean_v": integral(time, data["xi"], late_edges[0], late_edges[-1]) / span,
+        "xo_mean_v": integral(time, data["xo"], late_edges[0], late_edges[-1]) / span,
         "idd_vdd_ma": supply[0] * 1e3,
         "idd_vddd_ma": supply[1] * 1e3,
         "idd_total_ma": sum(supply) * 1e3,

@@ -22,9 +22,11 @@ def figures(kick, settled=SETTLED, rate=0.08):
         "xi_swing_v": 1.4 + offset,
         "xi_min_v": 0.1 - offset,
         "xi_max_v": 1.5 + offset,
+        "xi_mean_v": 0.75,
         "xo_swing_v": 1.2,
         "xo_min_v": -0.05,
         "xo_max_v": 1.15,
+        "xo_mean_v": 0.6,
         "plate_min_v": -0.2 - offset,
         "plate_max_v": 1.3 + offset,
         "vreg_v": 1.2,
@@ -122,6 +124,17 @@ class Inputs(unittest.TestCase):
         self.assertAlmostEqual(xo_amplitude.charge("1.2e-11"), 12e-12, delta=1e-18)
         with self.assertRaises(xo_amplitude.AmplitudeError):
             xo_amplitude.charge("12x")
+
+    def test_other_parameters_in_run_names(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_runs(folder, {corner: bracket() for corner in xo_amplitude.CORNERS})
+            bench = Path(folder, "spec", "xo_run")
+            for run in list(bench.iterdir()):
+                corner, kick = run.name.split("_kick_")
+                run.rename(bench / f"{corner}_code_63_kick_{kick}")
+            runs = xo_amplitude.read_runs(folder)
+            self.assertEqual(sorted(runs), sorted(xo_amplitude.CORNERS))
+            self.assertEqual(sorted(runs["slow_cold"]), [12e-12, 18e-12])
 
     def test_missing_folder_fails(self):
         with tempfile.TemporaryDirectory() as folder:

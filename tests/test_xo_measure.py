@@ -116,6 +116,13 @@ class Figures(unittest.TestCase):
         self.assertAlmostEqual(figures["xo_min_v"], 0.1, delta=0.002)
         self.assertAlmostEqual(figures["xo_max_v"], 1.1, delta=0.002)
 
+    def test_pin_means(self):
+        data = waveforms()
+        data["xi"] = data["xi"] + 0.15
+        figures = xo_measure.measure(data)
+        self.assertAlmostEqual(figures["xi_mean_v"], 0.75, delta=0.002)
+        self.assertAlmostEqual(figures["xo_mean_v"], 0.6, delta=0.002)
+
     def test_regulator_level(self):
         data = waveforms()
         data["vreg_rail"] = np.full_like(data["time"], 1.19)
