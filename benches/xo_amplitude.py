@@ -66,7 +66,7 @@ def read_runs(folder):
     runs = {}
     corners = "|".join(sorted(CORNERS, key=len, reverse=True))
     for run in sorted(bench.iterdir()):
-        match = re.fullmatch(rf"({corners})_(?:\w+_)?kick_([^_]+)(?:_\w+)?", run.name)
+        match = re.fullmatch(rf"({corners})_(?:.+_)?kick_([^_]+)(?:_.+)?", run.name)
         if not run.is_dir() or not match:
             continue
         post = run / "post.log"

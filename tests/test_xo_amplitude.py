@@ -131,7 +131,7 @@ class Inputs(unittest.TestCase):
             bench = Path(folder, "spec", "xo_run")
             for run in list(bench.iterdir()):
                 corner, kick = run.name.split("_kick_")
-                run.rename(bench / f"{corner}_code_63_kick_{kick}")
+                run.rename(bench / f"{corner}_code_63.0_kick_{kick}")
             runs = xo_amplitude.read_runs(folder)
             self.assertEqual(sorted(runs), sorted(xo_amplitude.CORNERS))
             self.assertEqual(sorted(runs["slow_cold"]), [12e-12, 18e-12])
