@@ -1,7 +1,10 @@
 CONFIG := signoff/luaxo.toml
 CORNER ?= tt
+KICKS ?= 12p,18p
+CODE ?= 42
+JOBS ?= 3
 
-.PHONY: test unit signoff run bench crossings clean
+.PHONY: test unit signoff run bench amplitude crossings clean
 
 # README test command: unit tests, then the whole sign-off
 test: unit signoff
@@ -27,7 +30,6 @@ bench:
 CROSSINGS := tests/crossings/crossings.toml
 CROSSING_CORNERS := ss_cold_high,ss_hot_low,ff_hot_low,sf_cold,sf_hot,fs_cold,fs_hot,ss_bcs,ff_wcs
 CROSSING_BENCHES := bg_start ldo_loop vreg_op core_ac array_dnl buffer_check
-JOBS ?= 2
 
 crossings:
 	@mkdir -p build/crossings; status=0; \
@@ -36,6 +38,15 @@ crossings:
 	    --out build/crossings/$$bench > build/crossings/$$bench.txt 2>&1 || status=1; \
 	  grep -E '^(row|SIGNOFF)' build/crossings/$$bench.txt; \
 	done; exit $$status
+
+# settled amplitude at every corner, outside CI: make amplitude KICKS=12p,18p CODE=42 JOBS=3
+# The decaying kick misses main_corners by design, so signoff's status is printed and the
+# script, which fails on any run without figures, decides.
+amplitude:
+	rm -rf build/amplitude
+	@status=0; signoff sim $(CONFIG) xo_run --corner tt,slow_cold,fast_hot --at kick=$(KICKS) \
+		--at code=$(CODE) -j $(JOBS) --out build/amplitude || status=$$?; echo "== signoff sim exit status $$status"
+	python3 benches/xo_amplitude.py build/amplitude build/amplitude/settled.md
 
 clean:
 	rm -rf build

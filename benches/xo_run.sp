@@ -3,7 +3,9 @@ Luaxo whole circuit oscillating from its operating point
 .include benches/crystal.spice
 
 .param code=42                   ; bits 1, 3 and 5 on, so on and off plates both swing
-.param kick=5p                   ; about half the final motional charge
+* The kick is 80% of the smallest settled charge, 14.45 pC at fast_hot in make amplitude
+* on commit 3fb05bc, so every corner starts just below its settled amplitude and grows.
+.param kick=11.5p
 .param bit0={floor(code/1)-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)}
@@ -44,12 +46,13 @@ xload_n load_mid clk_out 0 0 sg13_lv_nmos w=0.55u l=0.13u as=0.187p ad=0.187p ps
 .control
 set wr_singlescale
 set wr_vecnames
-save i(v.xcrystal.vmotional) clk_out vddd xi xo i(vvdd) i(vvddd)
+save i(v.xcrystal.vmotional) clk_out vddd xi xo xluaxo.vreg i(vvdd) i(vvddd)
 + xluaxo.xcore.xarray_in.plate0 xluaxo.xcore.xarray_in.plate2 xluaxo.xcore.xarray_in.plate4
 + xluaxo.xcore.xarray_out.plate0 xluaxo.xcore.xarray_out.plate2 xluaxo.xcore.xarray_out.plate4
 tran 25p 8u
 let motional = i(v.xcrystal.vmotional)
 let vddd_rail = v(vddd)
+let vreg_rail = v(xluaxo.vreg)
 let idd_vdd = -i(vvdd)
 let idd_vddd = -i(vvddd)
 * off plates at code 42
@@ -59,7 +62,7 @@ let plate_in4 = v(xluaxo.xcore.xarray_in.plate4)
 let plate_out0 = v(xluaxo.xcore.xarray_out.plate0)
 let plate_out2 = v(xluaxo.xcore.xarray_out.plate2)
 let plate_out4 = v(xluaxo.xcore.xarray_out.plate4)
-wrdata xo_run.txt motional clk_out vddd_rail xi xo idd_vdd idd_vddd
+wrdata xo_run.txt motional clk_out vddd_rail vreg_rail xi xo idd_vdd idd_vddd
 + plate_in0 plate_in2 plate_in4 plate_out0 plate_out2 plate_out4
 .endc
 .end
