@@ -1,0 +1,309 @@
+import os
+
+import pya
+
+# SIZES
+# Device values as in spice/xo_core.spice, xo_amp.spice and xo_cap_array.spice.
+UNIT = 9.25                    # array unit cap_cmim
+PITCH = 11.05                  # unit site, 0.6 um between the 10.45 um bottom plates (Mn.f)
+SWITCH_FINGER = 1.75           # switch finger, two a unit
+SWITCH_LENGTH = 0.13
+HOLD = (0.5, 0.5)              # hold PMOS w, l
+PLATE_RESISTOR = (46.16, 1)    # rhigh l, b: 93 um unbent
+FIXED_IN = (68.0, 40.87)       # two pieces on xi, cap_cmim w, l
+FIXED_OUT = (68.0, 50.26)      # two pieces on xo
+COUPLE = (68.0, 48.96)         # 5 pF, xi to the NMOS gate
+BYPASS = (68.0, 19.06)         # vhalf
+AMP_N = (128.0, 0.5, 64)       # w, l, ng
+AMP_P = (480.0, 0.5, 120)
+DIODE = (2.0, 0.5, 1)
+GATE_OFF = (1.0, 0.13, 1)
+INPUT_OFF = (1.0, 0.13, 1)
+INVERT_N = (0.5, 0.13, 1)
+INVERT_P = (1.0, 0.13, 1)
+HEADER = (2.0, 0.13, 1)
+FEEDBACK = (14.166, 103)       # rhigh l, b: 1543 um unbent, 5 Mohm
+BIAS = (14.857, 19)            # 310 um unbent, 1 Mohm
+DIVIDER_TOP = (9.92, 3)        # 41.7 um unbent
+DIVIDER_BOTTOM = (12.22, 3)    # 50.9 um unbent
+
+# GRID
+# Rows alternate between the pins and mirror about the horizontal axis, so the point
+# reflection about the centre maps every xi site onto an xi site and every xo site onto
+# an xo site. Each array then has 64 sites about the one shared centre: 63 units and a
+# grounded unit opposite bit 0.
+ROWS = ["xi", "xo", "xi", "xo", "xo", "xi", "xo", "xi"]      # bottom to top
+COLUMN_BITS = [5, 4, 5, 3, 5, 4, 5, None, None, 5, 4, 5, 3, 5, 4, 5]
+CENTRE = {
+    (0, 7): 2, (7, 8): 2, (7, 7): 2, (0, 8): 2, (5, 7): 1, (2, 8): 1, (2, 7): 0, (5, 8): "fixed",
+    (1, 8): 2, (6, 7): 2, (6, 8): 2, (1, 7): 2, (4, 8): 1, (3, 7): 1, (3, 8): 0, (4, 7): "fixed",
+}
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0),
+    "Metal2": (10, 0), "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "NWell": (31, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
+}
+TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25),
+        "Metal5": (67, 25), "TopMetal1": (126, 25), "TopMetal2": (134, 25)}
+STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+CUTS = {   # cut above each layer: name, size, pad below, pad above
+    "Metal1": ("Via1", 0.19, 0.3, 0.38),          # pads at the minimum areas
+    "Metal2": ("Via2", 0.19, 0.38, 0.38),
+    "Metal3": ("Via3", 0.19, 0.38, 0.38),
+    "Metal4": ("Via4", 0.19, 0.38, 0.38),
+    "Metal5": ("TopVia1", 0.42, 0.62, 1.64),
+    "TopMetal1": ("TopVia2", 0.9, 1.9, 2.0),
+}
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+core = layout.create_cell("xo_core")
+
+
+def box(name, x1, y1, x2, y2):
+    core.shapes(layout.layer(*LAYERS[name])).insert(
+        pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def square(name, x, y, size):
+    box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def hwire(name, x1, x2, y, width=0.3):
+    box(name, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
+
+
+def vwire(name, x, y1, y2, width=0.3):
+    box(name, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
+
+
+def via(x, y, lower, upper):
+    for name in STACK[STACK.index(lower):STACK.index(upper)]:
+        cut, size, below, above = CUTS[name]
+        square(name, x, y, below)
+        square(cut, x, y, size)
+        square(STACK[STACK.index(name) + 1], x, y, above)
+
+
+def label(name, x, y, text):
+    core.shapes(layout.layer(*TEXT[name])).insert(pya.DText(text, x, y))
+
+
+def pcell(name, x, y, **params):
+    cell = layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
+    core.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+    return cell
+
+
+def um(value):
+    return "%gu" % value
+
+
+class Mos:
+    """A kit MOS with its gates strapped in poly on one side and its fingers listed."""
+
+    def __init__(self, kind, x, y, size, gate_side):
+        width, length, fingers = size
+        pcell(kind, x, y, w=um(width), l=um(length), ng=fingers)
+        self.x, self.y = x, y
+        self.finger = width / fingers
+        self.pitch = length + 0.38
+        self.strips = [x + 0.15 + i * self.pitch for i in range(fingers + 1)]
+        self.gates = [x + 0.34 + length / 2 + i * self.pitch for i in range(fingers)]
+        self.right = x + 0.3 + fingers * self.pitch
+        if gate_side == "below":
+            self.gate_y = y - 0.33
+        else:
+            self.gate_y = y + self.finger + 0.33
+        box("GatPoly", self.gates[0] - 0.15, self.gate_y - 0.15, self.gates[-1] + 0.15, self.gate_y + 0.15)
+        for gate in self.gates:
+            square("Cont", gate, self.gate_y, 0.16)
+        box("Metal1", self.gates[0] - 0.15, self.gate_y - 0.13, self.gates[-1] + 0.15, self.gate_y + 0.13)
+
+    def tap(self, strips, y):
+        """Via1 on each listed strip at height y above the device's origin."""
+        for strip in strips:
+            box("Metal1", strip - 0.105, self.y + y - 0.145, strip + 0.105, self.y + y + 0.145)
+            square("Via1", strip, self.y + y, 0.19)
+
+    def gate_via(self, x, upper, reach=0.45):
+        """Gate strap carried out in Metal1 by reach, then a via up; gives the via's y."""
+        y = self.gate_y - reach if self.gate_y < self.y else self.gate_y + reach
+        vwire("Metal1", x, self.gate_y, y, 0.3)
+        via(x, y, "Metal1", upper)
+        return y
+
+    def extend(self, strips, y):
+        """Metal1 strips carried past the active edge to height y."""
+        for strip in strips:
+            box("Metal1", strip - 0.08, self.y + self.finger / 2, strip + 0.08, y)
+
+
+def site_x(column):
+    return (column - 8) * PITCH
+
+
+# VERTICAL PLAN
+AMP_RAIL = 0.3                 # ptap rail under the amplifier
+AMP_N_Y = 2.0
+AMP_P_Y = 6.6
+AMP_TAP = 11.2                 # ntap rail over the PMOS
+CODE_Y = [14.4 + 0.6 * bit for bit in range(6)]
+SWITCH_Y = 18.4
+SWITCH_RAIL = SWITCH_Y + SWITCH_FINGER + 0.5
+VHALF_Y = SWITCH_RAIL + 1.6
+GRID_Y = VHALF_Y + 0.6
+
+
+def site_y(row):
+    return GRID_Y + (row + 1) * PITCH
+
+
+TOP = site_y(9)
+COLLECTOR_Y = {}
+for index, key in enumerate([(pin, bit) for bit in range(6) for pin in ("xi", "xo")]):
+    COLLECTOR_Y[key] = site_y(-1) + 0.7 + 0.65 * index
+
+
+# UNIT GRID
+def net_of(row, column):
+    return CENTRE.get((row, column), COLUMN_BITS[column])
+
+
+def track_x(pin, net, column):
+    nets = sorted({net_of(row, column) for row in range(8) if ROWS[row] == pin},
+                  key=lambda item: -1 if item == "fixed" else item, reverse=True)
+    offset = 1.0 + 0.6 * nets.index(net)
+    centre = site_x(column) + PITCH / 2
+    return centre - offset if pin == "xi" else centre + offset
+
+
+tracks = {}
+for row in range(8):
+    pin = ROWS[row]
+    for column in range(16):
+        net = net_of(row, column)
+        pcell("cmim", site_x(column) + 0.9, site_y(row) + 0.9, w=um(UNIT), l=um(UNIT))
+        x = track_x(pin, net, column)
+        via(x, site_y(row) + PITCH / 2, "Metal4", "Metal5")
+        key = (pin, net, x)
+        tracks[key] = max(tracks.get(key, 0), site_y(row) + PITCH / 2)
+    box("TopMetal1", site_x(0) + 1.115, site_y(row) + 1.115, site_x(15) + 9.935, site_y(row) + 9.935)
+
+# column buses, drawn to the collectors under the bottom ring
+for (pin, net, x), top in tracks.items():
+    if net == "fixed":
+        vwire("Metal4", x, SWITCH_RAIL + 0.5, top, 0.2)
+        via(x, SWITCH_RAIL + 0.5, "Metal1", "Metal4")
+    else:
+        vwire("Metal4", x, COLLECTOR_Y[(pin, net)], top, 0.2)
+        via(x, COLLECTOR_Y[(pin, net)], "Metal2", "Metal4")
+
+# DUMMY RING
+# Both plates of every ring unit go to vss: the bottom plates and the top plates are
+# each merged round the ring, and TopVia1 joins them in the gaps between units.
+ring = [(row, column) for row in range(-1, 9) for column in range(-1, 17)
+        if row in (-1, 8) or column in (-1, 16)]
+for row, column in ring:
+    pcell("cmim", site_x(column) + 0.9, site_y(row) + 0.9, w=um(UNIT), l=um(UNIT))
+for row in (-1, 8):
+    box("Metal5", site_x(-1) + 0.3, site_y(row) + 0.3, site_x(17) - 0.3, site_y(row) + PITCH - 0.3)
+    box("TopMetal1", site_x(-1) + 1.115, site_y(row) + 1.115, site_x(16) + 9.935, site_y(row) + 9.935)
+    for column in range(0, 17):
+        square("TopVia1", site_x(column), site_y(row) + PITCH / 2, 0.42)
+for column in (-1, 16):
+    box("Metal5", site_x(column) + 0.3, site_y(-1) + 0.3, site_x(column) + PITCH - 0.3, site_y(9) - 0.3)
+    box("TopMetal1", site_x(column) + 1.115, site_y(-1) + 1.115, site_x(column) + 9.935, site_y(8) + 9.935)
+    for row in range(0, 9):
+        square("TopVia1", site_x(column) + PITCH / 2, site_y(row), 0.42)
+
+
+# ARRAY EDGE
+# Switches under the bottom ring, plate resistors and hold PMOS under the side ring,
+# xi's on the left and xo's mirrored on the right.
+def safe_x(x):
+    """Nearest x clear of the column buses under a site."""
+    offset = (x - site_x(0)) % PITCH
+    for low, high in ((0.2, 2.7), (5.15, 5.9), (8.35, 10.85)):
+        if low <= offset <= high:
+            return x
+    candidates = [x - offset + edge for edge in (2.7, 5.15, 5.9, 8.35, 10.85, -0.2)]
+    return min(candidates, key=lambda value: abs(value - x))
+
+
+def place(kind, x, y, width, sign, **params):
+    return pcell(kind, x if sign > 0 else -x - width, y, **params)
+
+
+collectors = {}
+for pin, sign in (("xi", 1), ("xo", -1)):
+    x = site_x(0) + 1.2
+    for bit in range(5, -1, -1):
+        fingers = 2 ** (bit + 1)
+        width = 0.3 + fingers * (SWITCH_LENGTH + 0.38)
+        origin = x if sign > 0 else -x - width
+        switch = Mos("nmos", origin, SWITCH_Y, (SWITCH_FINGER * fingers, SWITCH_LENGTH, fingers), "below")
+        switch.extend(switch.strips[0::2], SWITCH_RAIL + 0.5)
+        drains = switch.strips[1::2]
+        switch.tap(drains, SWITCH_FINGER / 2)
+        drain_y = SWITCH_Y + SWITCH_FINGER / 2
+        hwire("Metal2", drains[0], drains[-1], drain_y, 0.38)
+        stubs = sorted({safe_x(value) for value in drains[::8]})
+        stubs = [value for value in stubs if drains[0] - 0.1 <= value <= drains[-1] + 0.1] or [drains[0]]
+        for stub in stubs:
+            via(stub, drain_y, "Metal2", "Metal3")
+            vwire("Metal3", stub, drain_y, COLLECTOR_Y[(pin, bit)])
+            via(stub, COLLECTOR_Y[(pin, bit)], "Metal2", "Metal3")
+        collectors.setdefault((pin, bit), []).extend(stubs)
+        gate = switch.gates[len(switch.gates) // 2]
+        vwire("Metal2", gate, switch.gate_via(gate, "Metal2"), CODE_Y[bit])
+        via(gate, CODE_Y[bit], "Metal2", "Metal3")
+        x += width + 1.0
+
+    for bit in range(6):
+        resistor = site_x(-1) - 1.0 + 2.0 * bit
+        resistor_y = site_y(0) + 0.8
+        place("rhigh", resistor, resistor_y, 1.18, sign, w="0.5u", l=um(PLATE_RESISTOR[0]), b=PLATE_RESISTOR[1])
+        plate_end = sign * (resistor + 0.25)
+        hold_end = sign * (resistor + 0.93)
+        hold = Mos("pmos", sign * (resistor + 0.78) if sign > 0 else -(resistor + 0.78) - 1.18,
+                   SWITCH_Y, (HOLD[0], HOLD[1], 1), "below")
+        vhalf_strip = hold.strips[1] if sign > 0 else hold.strips[0]
+        via(plate_end, resistor_y - 0.28, "Metal1", "Metal3")
+        vwire("Metal3", plate_end, resistor_y - 0.28, COLLECTOR_Y[(pin, bit)])
+        via(plate_end, COLLECTOR_Y[(pin, bit)], "Metal2", "Metal3")
+        collectors[(pin, bit)].append(plate_end)
+        via(hold_end, resistor_y - 0.28, "Metal1", "Metal3")
+        vwire("Metal3", hold_end, resistor_y - 0.28, SWITCH_Y + 0.25)
+        via(hold_end, SWITCH_Y + 0.25, "Metal1", "Metal3")
+        via(vhalf_strip, SWITCH_Y + 0.25, "Metal1", "Metal2")
+        vwire("Metal2", vhalf_strip, SWITCH_Y + 0.25, VHALF_Y)
+        gate = hold.gates[0]
+        vwire("Metal2", gate, hold.gate_via(gate, "Metal2"), CODE_Y[bit])
+        via(gate, CODE_Y[bit], "Metal2", "Metal3")
+
+    # hold well, tied to vhalf
+    well_edge = sign * (site_x(-1) - 3.4)
+    place("ntap1", site_x(-1) - 3.2, SWITCH_Y - 0.25, 1.0, sign, w="1u", l="1u")
+    via(sign * (site_x(-1) - 2.7), SWITCH_Y + 0.25, "Metal1", "Metal2")
+    vwire("Metal2", sign * (site_x(-1) - 2.7), SWITCH_Y + 0.25, VHALF_Y)
+    box("NWell", well_edge, SWITCH_Y - 0.49, sign * (site_x(-1) - 1.0 + 10.0 + 0.78 + 1.18 + 0.31),
+        SWITCH_Y + 0.81)
+
+for (pin, bit), xs in collectors.items():
+    xs = xs + [x for (track_pin, net, x) in tracks if track_pin == pin and net == bit]
+    hwire("Metal2", min(xs), max(xs), COLLECTOR_Y[(pin, bit)])
+
+# switch rail, code lines and vhalf
+pcell("ptap1", site_x(0) + 0.8, SWITCH_RAIL, w=um(16 * PITCH - 1.6), l="1u")
+hwire("Metal1", site_x(0) + 0.9, site_x(16) - 0.9, SWITCH_RAIL + 0.5, 0.8)
+for bit in range(6):
+    hwire("Metal3", site_x(-1) - 3.0, site_x(17) + 3.0, CODE_Y[bit])
+    label("Metal3", site_x(-1) - 2.8, CODE_Y[bit], "code%d" % bit)
+hwire("Metal2", site_x(-1) - 2.7, site_x(17) + 2.7, VHALF_Y)
+
+os.makedirs("build/gds", exist_ok=True)
+layout.write("build/gds/xo_core.gds")
