@@ -12,7 +12,7 @@ HOLD = (0.5, 0.5)              # hold PMOS w, l
 PLATE_RESISTOR = (46.16, 1)    # rhigh l, b: 93 um unbent
 FIXED_IN = (68.0, 40.87)       # two pieces on xi, cap_cmim w, l
 FIXED_OUT = (68.0, 50.26)      # two pieces on xo
-COUPLE = (68.0, 48.96)         # 5 pF, xi to the NMOS gate
+COUPLE = (67.5, 49.33)         # 5 pF, xi to the NMOS gate
 BYPASS = (68.0, 19.06)         # vhalf
 AMP_N = (128.0, 0.5, 64)       # w, l, ng
 AMP_P = (480.0, 0.5, 120)
@@ -22,8 +22,8 @@ INPUT_OFF = (1.0, 0.13, 1)
 INVERT_N = (0.5, 0.13, 1)
 INVERT_P = (1.0, 0.13, 1)
 HEADER = (2.0, 0.13, 1)
-FEEDBACK = (14.166, 103)       # rhigh l, b: 1543 um unbent, 5 Mohm
-BIAS = (14.857, 19)            # 310 um unbent, 1 Mohm
+FEEDBACK = (14.17, 103)        # rhigh l, b: 1543 um unbent, 5 Mohm
+BIAS = (4.03, 65)              # 310 um unbent, 1 Mohm
 DIVIDER_TOP = (9.92, 3)        # 41.7 um unbent
 DIVIDER_BOTTOM = (12.22, 3)    # 50.9 um unbent
 
@@ -136,6 +136,14 @@ class Mos:
         via(x, y, "Metal1", upper)
         return y
 
+    def taps(self, strips, low, high):
+        """A column of Via1 on each listed strip, from height low to high."""
+        count = int((high - low) / 0.45) + 1
+        for strip in strips:
+            box("Metal1", strip - 0.105, self.y + low - 0.145, strip + 0.105, self.y + high + 0.145)
+            for step in range(count):
+                square("Via1", strip, self.y + low + step * (high - low) / max(count - 1, 1), 0.19)
+
     def extend(self, strips, y):
         """Metal1 strips carried past the active edge to height y."""
         for strip in strips:
@@ -149,13 +157,16 @@ def site_x(column):
 # VERTICAL PLAN
 AMP_RAIL = 0.3                 # ptap rail under the amplifier
 AMP_N_Y = 2.0
-AMP_P_Y = 6.6
-AMP_TAP = 11.2                 # ntap rail over the PMOS
-CODE_Y = [14.4 + 0.6 * bit for bit in range(6)]
-SWITCH_Y = 18.4
+AMP_P_Y = 7.6
+AMP_TAP = AMP_P_Y + 4.6        # ntap rail over the PMOS
+CODE_Y = [AMP_TAP + 3.2 + 0.6 * bit for bit in range(6)]
+SWITCH_Y = CODE_Y[5] + 1.0
 SWITCH_RAIL = SWITCH_Y + SWITCH_FINGER + 0.5
 VHALF_Y = SWITCH_RAIL + 1.6
 GRID_Y = VHALF_Y + 0.6
+
+
+VSS_X = 100.3                  # vss verticals beside the array edge
 
 
 def site_y(row):
@@ -240,7 +251,7 @@ def place(kind, x, y, width, sign, **params):
 
 collectors = {}
 for pin, sign in (("xi", 1), ("xo", -1)):
-    x = site_x(0) + 1.2
+    x = site_x(0) + 2.0
     for bit in range(5, -1, -1):
         fingers = 2 ** (bit + 1)
         width = 0.3 + fingers * (SWITCH_LENGTH + 0.38)
@@ -264,7 +275,7 @@ for pin, sign in (("xi", 1), ("xo", -1)):
         x += width + 1.0
 
     for bit in range(6):
-        resistor = site_x(-1) - 1.0 + 2.0 * bit
+        resistor = site_x(-1) + 0.3 + 2.0 * bit
         resistor_y = site_y(0) + 0.8
         place("rhigh", resistor, resistor_y, 1.18, sign, w="0.5u", l=um(PLATE_RESISTOR[0]), b=PLATE_RESISTOR[1])
         plate_end = sign * (resistor + 0.25)
@@ -290,7 +301,7 @@ for pin, sign in (("xi", 1), ("xo", -1)):
     place("ntap1", site_x(-1) - 3.2, SWITCH_Y - 0.25, 1.0, sign, w="1u", l="1u")
     via(sign * (site_x(-1) - 2.7), SWITCH_Y + 0.25, "Metal1", "Metal2")
     vwire("Metal2", sign * (site_x(-1) - 2.7), SWITCH_Y + 0.25, VHALF_Y)
-    box("NWell", well_edge, SWITCH_Y - 0.49, sign * (site_x(-1) - 1.0 + 10.0 + 0.78 + 1.18 + 0.31),
+    box("NWell", well_edge, SWITCH_Y - 0.49, sign * (site_x(-1) + 0.3 + 10.0 + 0.78 + 1.18 + 0.31),
         SWITCH_Y + 0.81)
 
 for (pin, bit), xs in collectors.items():
@@ -299,11 +310,215 @@ for (pin, bit), xs in collectors.items():
 
 # switch rail, code lines and vhalf
 pcell("ptap1", site_x(0) + 0.8, SWITCH_RAIL, w=um(16 * PITCH - 1.6), l="1u")
-hwire("Metal1", site_x(0) + 0.9, site_x(16) - 0.9, SWITCH_RAIL + 0.5, 0.8)
+hwire("Metal1", -VSS_X, VSS_X, SWITCH_RAIL + 0.5, 0.8)
 for bit in range(6):
     hwire("Metal3", site_x(-1) - 3.0, site_x(17) + 3.0, CODE_Y[bit])
     label("Metal3", site_x(-1) - 2.8, CODE_Y[bit], "code%d" % bit)
 hwire("Metal2", site_x(-1) - 2.7, site_x(17) + 2.7, VHALF_Y)
+
+# SIDE COLUMNS
+# Fixed load pieces, xi's on the left and xo's on the right, under the pin trunks'
+# TopMetal2. The coupling capacitor and the vhalf bypass take the bottom of each side.
+EDGE = site_x(-1) - 0.6        # inner edge of the side MIM, TopMetal1 1.64 um off the ring's
+
+
+def side_cap(sign, top, size, inset=0.0):
+    width, length = size
+    right = EDGE - inset
+    left = right - width
+    origin = left if sign > 0 else -right
+    pcell("cmim", origin, top - length, w=um(width), l=um(length))
+    return origin, top - length, origin + width, top
+
+
+TRUNK = (site_x(-1) + 1.5, site_x(-1) + 9.5)
+for pin, sign, pieces in (("xi", 1, FIXED_IN), ("xo", -1, FIXED_OUT)):
+    top = TOP - 0.6
+    plates = []
+    for piece in range(2):
+        plates.append(side_cap(sign, top, pieces))
+        top -= pieces[1] + 1.2
+    for x1, y1, x2, y2 in plates:
+        inner = x2 + 0.6 if sign > 0 else x1 - 0.6
+        box("Metal5", inner, y1 - 0.6, sign * (site_x(-1) + 0.4), y2 + 0.6)
+    if pin == "xi":
+        top -= 0.6
+        plates.append(side_cap(sign, top, COUPLE, inset=0.5))
+        couple = plates[-1]
+    else:
+        bypass = side_cap(sign, top, BYPASS)
+        box("Metal5", bypass[0] - 0.6, bypass[1] - 0.6, -(site_x(-1) + 0.4), bypass[3] + 0.6)
+    for x1, y1, x2, y2 in plates:
+        middle = (y1 + y2) / 2
+        inner = sign * TRUNK[0]
+        box("TopMetal2", x1 + 1.5 if sign > 0 else inner, middle - 3.0, inner if sign > 0 else x2 - 1.5, middle + 3.0)
+        steps = int((x2 - x1 - 4.0) / 2.5)
+        for step in range(steps):
+            square("TopVia2", x1 + 2.5 + 2.5 * step, middle, 0.9)
+
+    # trunk and row feeders
+    box("TopMetal2", sign * TRUNK[0], 0.0, sign * TRUNK[1], site_y(7) + PITCH - 1.0)
+    for row in range(8):
+        if ROWS[row] != pin:
+            continue
+        middle = site_y(row) + PITCH / 2
+        box("TopMetal2", sign * TRUNK[0], middle - 2.0, sign * (site_x(0) + 6.0), middle + 2.0)
+        for offset in (2.5, 4.5):
+            square("TopVia2", sign * (site_x(0) + offset), middle, 0.9)
+    label("TopMetal1", sign * (site_x(0) + 3.5), site_y(ROWS.index(pin)) + PITCH / 2, pin)
+
+# AMPLIFIER
+# xn and xp on the axis, the xo drains joined in a Metal3 sheet, xi from TopMetal2 onto
+# the PMOS gate strap, and the small devices to the right.
+amp_n = Mos("nmos", -(0.3 + AMP_N[2] * (AMP_N[1] + 0.38)) / 2, AMP_N_Y, AMP_N, "above")
+amp_n.extend(amp_n.strips[0::2], AMP_RAIL + 0.5)
+amp_n.taps(amp_n.strips[1::2], 0.55, 1.45)
+box("Metal2", amp_n.strips[1] - 0.15, AMP_N_Y + 0.35, amp_n.strips[-2] + 0.15, AMP_N_Y + 1.65)
+amp_p = Mos("pmos", -(0.3 + AMP_P[2] * (AMP_P[1] + 0.38)) / 2, AMP_P_Y, AMP_P, "below")
+amp_p.extend(amp_p.strips[0::2], AMP_TAP + 0.5)
+amp_p.taps(amp_p.strips[1::2], 0.6, 3.3)
+box("Metal2", amp_p.strips[1] - 0.15, AMP_P_Y + 0.4, amp_p.strips[-2] + 0.15, AMP_P_Y + 3.5)
+
+# xo sheet
+box("Metal3", amp_n.strips[1] - 0.15, AMP_N_Y + 0.35, amp_n.strips[-2] + 0.15, AMP_P_Y + 3.5)
+box("Metal3", amp_p.strips[1] - 0.15, AMP_P_Y + 0.4, amp_p.strips[-2] + 0.15, AMP_P_Y + 3.5)
+x = amp_n.strips[1]
+while x < amp_n.strips[-2]:
+    square("Via2", x, AMP_N_Y + 1.0, 0.19)
+    x += 1.0
+x = amp_p.strips[1]
+while x < amp_p.strips[-2]:
+    for height in (0.9, 1.95, 3.0):
+        square("Via2", x, AMP_P_Y + height, 0.19)
+    x += 1.0
+for x in (35.0, 42.0, 49.0):
+    via(x, AMP_P_Y + 2.0, "Metal3", "TopMetal2")
+box("TopMetal2", 30.0, AMP_P_Y, -TRUNK[0], AMP_P_Y + 4.0)
+
+# xi onto the PMOS gates, and the feedback resistor's xi end
+for x in (-50.0, -40.0):
+    via(x, amp_p.gate_y, "Metal1", "TopMetal2")
+box("TopMetal2", TRUNK[0], amp_p.gate_y - 2.0, -36.0, amp_p.gate_y + 2.0)
+feedback = pcell("rhigh", -130.0, 1.0, w="0.5u", l=um(FEEDBACK[0]), b=FEEDBACK[1])
+feedback_xi = -130.0 + 0.25
+feedback_xo = -130.0 + 0.25 + 0.68 * FEEDBACK[1]
+via(feedback_xi, 0.72, "Metal1", "Metal3")
+hwire("Metal3", feedback_xi, -94.0, 0.72)
+via(-94.0, 0.72, "Metal3", "TopMetal2")
+via(feedback_xo, 0.72, "Metal1", "Metal3")
+vwire("Metal3", feedback_xo, 0.72, AMP_P_Y + 2.0)
+hwire("Metal3", feedback_xo, amp_p.strips[1], AMP_P_Y + 2.0)
+
+# input off
+input_off = Mos("pmos", -57.5, AMP_P_Y, INPUT_OFF, "below")
+input_off.extend([input_off.strips[1]], AMP_TAP + 0.5)
+input_off.tap([input_off.strips[0]], 0.5)
+via(input_off.strips[0], AMP_P_Y + 0.5, "Metal2", "TopMetal2")
+en_y = 1.5
+vwire("Metal2", input_off.gates[0], input_off.gate_via(input_off.gates[0], "Metal2"), en_y)
+via(input_off.gates[0], en_y, "Metal2", "Metal4")
+
+# NMOS gate from the coupling capacitor
+gate_y = amp_n.gate_y
+hwire("Metal1", amp_n.gates[0] - 0.15, amp_n.gates[0] - 1.6, gate_y, 0.26)
+via(amp_n.gates[0] - 1.6, gate_y, "Metal1", "Metal4")
+hwire("Metal4", amp_n.gates[0] - 1.6, couple[2] - 1.5, gate_y)
+via(couple[2] - 1.5, gate_y, "Metal4", "Metal5")
+
+# rails and wells
+pcell("ptap1", -32.0, AMP_RAIL, w="64.3u", l="1u")
+hwire("Metal1", -32.0, 32.3, AMP_RAIL + 0.5, 0.8)
+WELL = (-58.0, 86.5)
+pcell("ntap1", WELL[0] + 0.4, AMP_TAP, w=um(WELL[1] - WELL[0] - 0.8), l="1u")
+hwire("Metal1", WELL[0] + 0.4, WELL[1] - 0.4, AMP_TAP + 0.5, 0.8)
+box("NWell", WELL[0], AMP_P_Y - 0.31, WELL[1], AMP_TAP + 1.3)
+label("Metal1", 0.0, AMP_TAP + 0.5, "vreg")
+label("Metal1", 0.0, AMP_RAIL + 0.5, "vss")
+hwire("Metal1", -VSS_X, 110.0, -0.2)
+for x in (-31.0, 31.0):
+    vwire("Metal1", x, -0.2, AMP_RAIL + 0.5)
+for sign in (1, -1):
+    vwire("Metal1", sign * VSS_X, -0.2, SWITCH_RAIL + 0.5)
+vwire("Metal1", 110.0, -0.2, 12.0)
+via(110.0, 12.0, "Metal1", "Metal5")
+
+# NMOS gate to the bias resistor and the disable switch
+gate_end = amp_n.gates[-1] + 1.3
+hwire("Metal1", amp_n.gates[-1] + 0.15, gate_end, gate_y, 0.26)
+via(gate_end, gate_y, "Metal1", "Metal2")
+gate_off = Mos("nmos", 30.5, AMP_N_Y, GATE_OFF, "above")
+gate_off.extend([gate_off.strips[0]], AMP_RAIL + 0.5)
+gate_off.tap([gate_off.strips[1]], 0.5)
+bias_x = 33.0
+pcell("rhigh", bias_x, 0.9, w="0.5u", l=um(BIAS[0]), b=BIAS[1])
+bias_gate = bias_x + 0.25
+bias_ibias = bias_x + 0.25 + 0.68 * BIAS[1]
+via(bias_gate, 0.62, "Metal1", "Metal2")
+vwire("Metal2", gate_end, gate_y, AMP_N_Y + 0.5)
+hwire("Metal2", gate_end, bias_gate, AMP_N_Y + 0.5)
+vwire("Metal2", bias_gate, AMP_N_Y + 0.5, 0.62)
+
+# bias diode
+diode = Mos("nmos", bias_ibias + 1.55, AMP_N_Y, DIODE, "above")
+pcell("ptap1", diode.right + 0.5, AMP_N_Y, w="1u", l="2u")
+hwire("Metal1", diode.strips[1], diode.right + 1.0, AMP_N_Y + 0.9, 0.3)
+vwire("Metal1", diode.right + 1.0, -0.2, AMP_N_Y + 1.0, 0.5)
+diode.extend([diode.strips[0]], diode.gate_y)
+box("Metal1", diode.strips[0] - 0.08, diode.gate_y - 0.13, diode.gates[0], diode.gate_y + 0.13)
+via(bias_ibias, 0.62, "Metal1", "Metal2")
+diode.tap([diode.strips[0]], 1.0)
+vwire("Metal2", bias_ibias, 0.62, AMP_N_Y + 1.0)
+hwire("Metal2", bias_ibias, diode.strips[0], AMP_N_Y + 1.0)
+label("Metal2", diode.strips[0], AMP_N_Y + 1.0, "ibias")
+
+# enable inverter and plate-bias header
+invert_n = Mos("nmos", diode.right + 3.0, AMP_N_Y, INVERT_N, "above")
+invert_p = Mos("pmos", diode.right + 3.0, AMP_P_Y, INVERT_P, "below")
+header = Mos("pmos", diode.right + 5.0, AMP_P_Y, HEADER, "below")
+invert_n.extend([invert_n.strips[0]], -0.2)
+invert_p.extend([invert_p.strips[0]], AMP_TAP + 0.5)
+header.extend([header.strips[0]], AMP_TAP + 0.5)
+vwire("Metal1", invert_n.gates[0], invert_n.gate_y, invert_p.gate_y)
+invert_n.tap([invert_n.strips[1]], 0.25)
+invert_p.tap([invert_p.strips[1]], 0.5)
+vwire("Metal2", invert_n.strips[1], AMP_N_Y + 0.25, AMP_P_Y + 0.5)
+header_gate = header.gate_via(header.gates[0], "Metal2")
+hwire("Metal2", invert_n.strips[1], header.gates[0], header_gate)
+enable_b = gate_off.gate_via(gate_off.gates[0], "Metal4")
+via(invert_n.strips[1], AMP_N_Y + 0.25, "Metal2", "Metal4")
+vwire("Metal4", invert_n.strips[1], AMP_N_Y + 0.25, enable_b)
+hwire("Metal4", gate_off.gates[0], invert_n.strips[1], enable_b)
+middle = (invert_n.gate_y + invert_p.gate_y) / 2
+en_x = invert_n.x - 0.3
+hwire("Metal1", en_x, invert_n.gates[0], middle, 0.26)
+via(en_x, middle, "Metal1", "Metal3")
+vwire("Metal3", en_x, middle, en_y)
+via(en_x, en_y, "Metal3", "Metal4")
+hwire("Metal4", input_off.gates[0], en_x, en_y)
+label("Metal4", 0.0, en_y, "en")
+
+# plate-bias divider
+top_x = header.right + 2.0
+bottom_x = top_x + 3.5
+pcell("rhigh", top_x, 1.0, w="0.5u", l=um(DIVIDER_TOP[0]), b=DIVIDER_TOP[1])
+pcell("rhigh", bottom_x, 1.0, w="0.5u", l=um(DIVIDER_BOTTOM[0]), b=DIVIDER_BOTTOM[1])
+header.tap([header.strips[1]], 1.0)
+via(top_x + 0.25, 0.72, "Metal1", "Metal2")
+hwire("Metal2", header.strips[1], top_x - 0.6, AMP_P_Y + 1.0)
+vwire("Metal2", top_x - 0.6, AMP_P_Y + 1.0, 0.72)
+hwire("Metal2", top_x - 0.6, top_x + 0.25, 0.72)
+vhalf_x = top_x + 0.25 + 0.68 * DIVIDER_TOP[1]
+hwire("Metal1", vhalf_x, bottom_x + 0.25, 0.72, 0.26)
+vwire("Metal1", bottom_x + 0.25 + 0.68 * DIVIDER_BOTTOM[1], 0.72, -0.2, 0.26)
+via((vhalf_x + bottom_x + 0.25) / 2, 0.72, "Metal1", "Metal4")
+vwire("Metal4", (vhalf_x + bottom_x + 0.25) / 2, 0.72, VHALF_Y)
+via((vhalf_x + bottom_x + 0.25) / 2, VHALF_Y, "Metal2", "Metal4")
+
+# bypass top plate, down to vhalf
+island_x = bypass[0] + 1.5
+box("TopMetal1", bypass[0] + 0.5, bypass[1] - 3.2, bypass[0] + 2.5, bypass[1] + 1.0)
+via(island_x, bypass[1] - 2.2, "Metal4", "TopMetal1")
+hwire("Metal4", (vhalf_x + bottom_x + 0.25) / 2, island_x, bypass[1] - 2.2)
 
 os.makedirs("build/gds", exist_ok=True)
 layout.write("build/gds/xo_core.gds")

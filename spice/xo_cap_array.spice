@@ -6,20 +6,23 @@
 * 40 fF of rhigh capacitance on the LSB plate. The hold PMOS is off while the bit is on,
 * so on bits draw no current from vhalf.
 
+* CENTRE
+* The site opposite bit 0 holds a unit with its bottom plate on vss, so it is part of the
+* fixed load and both arrays keep one centroid.
+xcentre x vss cap_cmim w=9.25u l=9.25u
+
 * BIT 0
 xc0_0 x plate0 cap_cmim w=9.25u l=9.25u ; unit, 130 fF
 xs0 plate0 code0 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2 as=1.19p ad=0.665p ps=8.36u pd=4.26u ; 3.5u a unit, array 4 ohm at code 63
-xr0 plate0 hold0 vss rhigh w=0.5u l=93u ; 301 kohm, 10 x the LSB's reactance
+xr0 plate0 hold0 vss rhigh w=0.5u l=46.16u b=1 ; 301 kohm, 10 x the LSB's reactance
 xh0 hold0 code0 vhalf vhalf sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xwire0 plate0 vss cparasitic c=1.5f
 
 * BIT 1
 xc1_0 x plate1 cap_cmim w=9.25u l=9.25u
 xc1_1 x plate1 cap_cmim w=9.25u l=9.25u
 xs1 plate1 code1 vss vss sg13_lv_nmos w=7u l=0.13u ng=4 as=1.855p ad=1.33p ps=12.62u pd=8.52u
-xr1 plate1 hold1 vss rhigh w=0.5u l=93u
+xr1 plate1 hold1 vss rhigh w=0.5u l=46.16u b=1
 xh1 hold1 code1 vhalf vhalf sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xwire1 plate1 vss cparasitic c=3f
 
 * BIT 2
 xc2_0 x plate2 cap_cmim w=9.25u l=9.25u
@@ -27,9 +30,8 @@ xc2_1 x plate2 cap_cmim w=9.25u l=9.25u
 xc2_2 x plate2 cap_cmim w=9.25u l=9.25u
 xc2_3 x plate2 cap_cmim w=9.25u l=9.25u
 xs2 plate2 code2 vss vss sg13_lv_nmos w=14u l=0.13u ng=8 as=3.185p ad=2.66p ps=21.14u pd=17.04u
-xr2 plate2 hold2 vss rhigh w=0.5u l=93u
+xr2 plate2 hold2 vss rhigh w=0.5u l=46.16u b=1
 xh2 hold2 code2 vhalf vhalf sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xwire2 plate2 vss cparasitic c=6f
 
 * BIT 3
 xc3_0 x plate3 cap_cmim w=9.25u l=9.25u
@@ -41,9 +43,8 @@ xc3_5 x plate3 cap_cmim w=9.25u l=9.25u
 xc3_6 x plate3 cap_cmim w=9.25u l=9.25u
 xc3_7 x plate3 cap_cmim w=9.25u l=9.25u
 xs3 plate3 code3 vss vss sg13_lv_nmos w=28u l=0.13u ng=16 as=5.845p ad=5.32p ps=38.18u pd=34.08u
-xr3 plate3 hold3 vss rhigh w=0.5u l=93u
+xr3 plate3 hold3 vss rhigh w=0.5u l=46.16u b=1
 xh3 hold3 code3 vhalf vhalf sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xwire3 plate3 vss cparasitic c=12f
 
 * BIT 4
 xc4_0 x plate4 cap_cmim w=9.25u l=9.25u
@@ -63,9 +64,8 @@ xc4_13 x plate4 cap_cmim w=9.25u l=9.25u
 xc4_14 x plate4 cap_cmim w=9.25u l=9.25u
 xc4_15 x plate4 cap_cmim w=9.25u l=9.25u
 xs4 plate4 code4 vss vss sg13_lv_nmos w=56u l=0.13u ng=32 as=11.16p ad=10.64p ps=72.26u pd=68.16u
-xr4 plate4 hold4 vss rhigh w=0.5u l=93u
+xr4 plate4 hold4 vss rhigh w=0.5u l=46.16u b=1
 xh4 hold4 code4 vhalf vhalf sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xwire4 plate4 vss cparasitic c=24f
 
 * BIT 5
 xc5_0 x plate5 cap_cmim w=9.25u l=9.25u
@@ -101,7 +101,6 @@ xc5_29 x plate5 cap_cmim w=9.25u l=9.25u
 xc5_30 x plate5 cap_cmim w=9.25u l=9.25u
 xc5_31 x plate5 cap_cmim w=9.25u l=9.25u
 xs5 plate5 code5 vss vss sg13_lv_nmos w=112u l=0.13u ng=64 as=21.8p ad=21.28p ps=140.4u pd=136.3u
-xr5 plate5 hold5 vss rhigh w=0.5u l=93u
+xr5 plate5 hold5 vss rhigh w=0.5u l=46.16u b=1
 xh5 hold5 code5 vhalf vhalf sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xwire5 plate5 vss cparasitic c=48f
 .ends xo_cap_array

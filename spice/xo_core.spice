@@ -16,19 +16,14 @@ xarray_in xi code0 code1 code2 code3 code4 code5 vhalf vss xo_cap_array
 xarray_out xo code0 code1 code2 code3 code4 code5 vhalf vss xo_cap_array
 
 * FIXED LOAD
-xfixed_in0 xi vss cap_cmim w=52.72u l=52.72u ; with the pin, 12 pF a side at code 0
-xfixed_in1 xi vss cap_cmim w=52.72u l=52.72u
-xfixed_out0 xo vss cap_cmim w=58.46u l=58.46u
-xfixed_out1 xo vss cap_cmim w=58.46u l=58.46u
+xfixed_in0 xi vss cap_cmim w=68u l=40.87u ; with the pin, 12 pF a side at code 0
+xfixed_in1 xi vss cap_cmim w=68u l=40.87u
+xfixed_out0 xo vss cap_cmim w=68u l=50.26u
+xfixed_out1 xo vss cap_cmim w=68u l=50.26u
 
 * PLATE BIAS
 xheader divider_top en_b vreg vreg sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; off with en low
-xdivider_top divider_top vhalf vss rhigh w=0.5u l=41.7u ; vhalf at 0.55 vreg, the centre of the plate swing
-xdivider_bottom vhalf vss vss rhigh w=0.5u l=50.9u
-xbypass vhalf vss cap_cmim w=36u l=36u
-
-* WIRING
-xwire_in xi vss cparasitic c=100f
-xwire_out xo vss cparasitic c=100f
-xwire_half vhalf vss cparasitic c=30f
+xdivider_top divider_top vhalf vss rhigh w=0.5u l=9.92u b=3 ; vhalf at 0.55 vreg, the centre of the plate swing
+xdivider_bottom vhalf vss vss rhigh w=0.5u l=12.22u b=3
+xbypass vhalf vss cap_cmim w=68u l=19.06u
 .ends xo_core
