@@ -1,5 +1,11 @@
 Luaxo core negative resistance at 40 MHz over the load codes
 
+* The other blocks come from their files, because a configuration that supplies the
+* core alone still needs them.
+.include spice/bandgap.spice
+.include spice/ref_filter.spice
+.include spice/ldo.spice
+.include spice/clock_buffer.spice
 .include spice/luaxo.spice
 
 * SUPPLIES
