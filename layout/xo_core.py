@@ -6,6 +6,7 @@ import pya
 # Device values as in spice/xo_core.spice, xo_amp.spice and xo_cap_array.spice.
 UNIT = 9.25                    # array unit cap_cmim
 PITCH = 11.05                  # unit site, 0.6 um between the 10.45 um bottom plates (Mn.f)
+CHANNEL = 12.6                 # bus channel on the axis, for the two centre columns
 SWITCH_FINGER = 1.75           # switch finger, two a unit
 SWITCH_LENGTH = 0.13
 HOLD = (0.5, 0.5)              # hold PMOS w, l
@@ -151,7 +152,7 @@ class Mos:
 
 
 def site_x(column):
-    return (column - 8) * PITCH
+    return (column - 8) * PITCH + (CHANNEL / 2 if column >= 8 else -CHANNEL / 2)
 
 
 # VERTICAL PLAN
@@ -166,7 +167,6 @@ VHALF_Y = SWITCH_RAIL + 1.6
 GRID_Y = VHALF_Y + 0.6
 
 
-VSS_X = 100.3                  # vss verticals beside the array edge
 
 
 def site_y(row):
@@ -174,6 +174,7 @@ def site_y(row):
 
 
 TOP = site_y(9)
+VSS_X = -site_x(-1) + 4.0      # vss verticals outside the side holds
 COLLECTOR_Y = {}
 for index, key in enumerate([(pin, bit) for bit in range(6) for pin in ("xi", "xo")]):
     COLLECTOR_Y[key] = site_y(-1) + 0.7 + 0.65 * index
@@ -184,12 +185,21 @@ def net_of(row, column):
     return CENTRE.get((row, column), COLUMN_BITS[column])
 
 
-def track_x(pin, net, column):
-    nets = sorted({net_of(row, column) for row in range(8) if ROWS[row] == pin},
+def nets_in(pin, column):
+    return sorted({net_of(row, column) for row in range(8) if ROWS[row] == pin},
                   key=lambda item: -1 if item == "fixed" else item, reverse=True)
-    offset = 1.0 + 0.6 * nets.index(net)
+
+
+def track_x(pin, net, column):
+    # The centre columns hold eight nets a side. Their buses run in a channel on the axis,
+    # not under the units, so that no small-bit plate lies over five other buses.
+    if column in (7, 8):
+        first = (pin == "xi") == (column == 7)
+        index = nets_in(pin, column).index(net)
+        offset = (0.5 if first else 1.5) + 2.0 * index
+        return -offset if column == 7 else offset
     centre = site_x(column) + PITCH / 2
-    return centre - offset if pin == "xi" else centre + offset
+    return centre - 1.0 if pin == "xi" else centre + 1.0
 
 
 tracks = {}
@@ -199,18 +209,26 @@ for row in range(8):
         net = net_of(row, column)
         pcell("cmim", site_x(column) + 0.9, site_y(row) + 0.9, w=um(UNIT), l=um(UNIT))
         x = track_x(pin, net, column)
-        via(x, site_y(row) + PITCH / 2, "Metal4", "Metal5")
+        y = site_y(row) + PITCH / 2
+        if column in (7, 8):
+            edge = site_x(7) + PITCH - 0.7 if column == 7 else site_x(8) + 0.7
+            via(edge, y, "Metal3", "Metal5")
+            hwire("Metal3", edge, x, y)
+            via(x, y, "Metal3", "Metal4")
+        else:
+            via(x, y, "Metal4", "Metal5")
         key = (pin, net, x)
-        tracks[key] = max(tracks.get(key, 0), site_y(row) + PITCH / 2)
+        tracks[key] = (min(tracks.get(key, (y, y))[0], y), max(tracks.get(key, (y, y))[1], y))
     box("TopMetal1", site_x(0) + 1.115, site_y(row) + 1.115, site_x(15) + 9.935, site_y(row) + 9.935)
 
-# column buses, drawn to the collectors under the bottom ring
-for (pin, net, x), top in tracks.items():
+# column buses, drawn to the collectors under the bottom ring; the grounded centre units
+# go up to the top ring instead
+for (pin, net, x), (low, high) in tracks.items():
     if net == "fixed":
-        vwire("Metal4", x, SWITCH_RAIL + 0.5, top, 0.2)
-        via(x, SWITCH_RAIL + 0.5, "Metal1", "Metal4")
+        vwire("Metal4", x, low, site_y(8) + PITCH / 2, 0.2)
+        via(x, site_y(8) + PITCH / 2, "Metal4", "Metal5")
     else:
-        vwire("Metal4", x, COLLECTOR_Y[(pin, net)], top, 0.2)
+        vwire("Metal4", x, COLLECTOR_Y[(pin, net)], high, 0.2)
         via(x, COLLECTOR_Y[(pin, net)], "Metal2", "Metal4")
 
 # DUMMY RING
@@ -233,37 +251,59 @@ for column in (-1, 16):
 
 
 # ARRAY EDGE
-# Switches under the bottom ring, plate resistors and hold PMOS under the side ring,
-# xi's on the left and xo's mirrored on the right.
-def safe_x(x):
-    """Nearest x clear of the column buses under a site."""
-    offset = (x - site_x(0)) % PITCH
-    for low, high in ((0.2, 2.7), (5.15, 5.9), (8.35, 10.85)):
-        if low <= offset <= high:
-            return x
-    candidates = [x - offset + edge for edge in (2.7, 5.15, 5.9, 8.35, 10.85, -0.2)]
-    return min(candidates, key=lambda value: abs(value - x))
+# Switches under the bottom ring, from the axis outwards in bit order. The small bits'
+# plate resistors lie under the middle of the grid and their hold PMOS between the two
+# arrays' switches, so their buses stay short. Bits 3 to 5 keep theirs under the side ring.
+CENTRE_BITS = (0, 1, 2)
 
 
 def place(kind, x, y, width, sign, **params):
     return pcell(kind, x if sign > 0 else -x - width, y, **params)
 
 
+def resistor_x(bit):
+    if bit in CENTRE_BITS:
+        return -6.4 + 2.0 * bit
+    return site_x(-1) + 0.3 + 2.0 * (bit - 3)
+
+
+def hold_x(bit):
+    return resistor_x(bit) + 0.78
+
+
+# Metal3 verticals through the ring band: bus vias, and the side resistors' lines
+blocked = [x for (pin, net, x) in tracks]
+for bit in range(6):
+    if bit not in CENTRE_BITS:
+        blocked += [resistor_x(bit) + 0.25, resistor_x(bit) + 0.93]
+blocked = sorted(set(round(value, 3) for value in blocked + [-value for value in blocked]))
+
+
+def clear_x(x, low, high):
+    """Nearest x in [low, high] that is 0.6 um from every blocked vertical."""
+    step = 0.01
+    for distance in range(0, 4000):
+        for candidate in (x + distance * step, x - distance * step):
+            if low <= candidate <= high and all(abs(candidate - value) >= 0.6 for value in blocked):
+                return candidate
+    raise ValueError("no clear x near %g" % x)
+
+
 collectors = {}
 for pin, sign in (("xi", 1), ("xo", -1)):
-    x = site_x(0) + 2.0
-    for bit in range(5, -1, -1):
+    x = -7.0
+    for bit in range(6):
         fingers = 2 ** (bit + 1)
         width = 0.3 + fingers * (SWITCH_LENGTH + 0.38)
+        x -= width
         origin = x if sign > 0 else -x - width
         switch = Mos("nmos", origin, SWITCH_Y, (SWITCH_FINGER * fingers, SWITCH_LENGTH, fingers), "below")
         switch.extend(switch.strips[0::2], SWITCH_RAIL + 0.5)
         drains = switch.strips[1::2]
         switch.tap(drains, SWITCH_FINGER / 2)
         drain_y = SWITCH_Y + SWITCH_FINGER / 2
-        hwire("Metal2", drains[0], drains[-1], drain_y, 0.38)
-        stubs = sorted({safe_x(value) for value in drains[::8]})
-        stubs = [value for value in stubs if drains[0] - 0.1 <= value <= drains[-1] + 0.1] or [drains[0]]
+        stubs = sorted({clear_x(value, drains[0] - 0.8, drains[-1] + 0.8) for value in drains[::8]})
+        hwire("Metal2", min(drains + stubs), max(drains + stubs), drain_y, 0.38)
         for stub in stubs:
             via(stub, drain_y, "Metal2", "Metal3")
             vwire("Metal3", stub, drain_y, COLLECTOR_Y[(pin, bit)])
@@ -272,45 +312,59 @@ for pin, sign in (("xi", 1), ("xo", -1)):
         gate = switch.gates[len(switch.gates) // 2]
         vwire("Metal2", gate, switch.gate_via(gate, "Metal2"), CODE_Y[bit])
         via(gate, CODE_Y[bit], "Metal2", "Metal3")
-        x += width + 1.0
+        x -= 1.0
 
     for bit in range(6):
-        resistor = site_x(-1) + 0.3 + 2.0 * bit
+        resistor = resistor_x(bit)
         resistor_y = site_y(0) + 0.8
         place("rhigh", resistor, resistor_y, 1.18, sign, w="0.5u", l=um(PLATE_RESISTOR[0]), b=PLATE_RESISTOR[1])
         plate_end = sign * (resistor + 0.25)
         hold_end = sign * (resistor + 0.93)
-        hold = Mos("pmos", sign * (resistor + 0.78) if sign > 0 else -(resistor + 0.78) - 1.18,
+        hold = Mos("pmos", sign * hold_x(bit) if sign > 0 else -hold_x(bit) - 1.18,
                    SWITCH_Y, (HOLD[0], HOLD[1], 1), "below")
         vhalf_strip = hold.strips[1] if sign > 0 else hold.strips[0]
-        via(plate_end, resistor_y - 0.28, "Metal1", "Metal3")
-        vwire("Metal3", plate_end, resistor_y - 0.28, COLLECTOR_Y[(pin, bit)])
-        via(plate_end, COLLECTOR_Y[(pin, bit)], "Metal2", "Metal3")
         collectors[(pin, bit)].append(plate_end)
-        via(hold_end, resistor_y - 0.28, "Metal1", "Metal3")
-        vwire("Metal3", hold_end, resistor_y - 0.28, SWITCH_Y + 0.25)
-        via(hold_end, SWITCH_Y + 0.25, "Metal1", "Metal3")
+        if bit in CENTRE_BITS:
+            # Metal1 here, clear of the channel buses' vias, through the gap in the rail
+            vwire("Metal1", plate_end, resistor_y - 0.28, COLLECTOR_Y[(pin, bit)], 0.2)
+            via(plate_end, COLLECTOR_Y[(pin, bit)], "Metal1", "Metal2")
+            vwire("Metal1", hold_end, resistor_y - 0.28, SWITCH_Y + 0.3, 0.2)
+        else:
+            via(plate_end, resistor_y - 0.28, "Metal1", "Metal3")
+            vwire("Metal3", plate_end, resistor_y - 0.28, COLLECTOR_Y[(pin, bit)])
+            via(plate_end, COLLECTOR_Y[(pin, bit)], "Metal2", "Metal3")
+            via(hold_end, resistor_y - 0.28, "Metal1", "Metal3")
+            vwire("Metal3", hold_end, resistor_y - 0.28, SWITCH_Y + 0.25)
+            via(hold_end, SWITCH_Y + 0.25, "Metal1", "Metal3")
         via(vhalf_strip, SWITCH_Y + 0.25, "Metal1", "Metal2")
         vwire("Metal2", vhalf_strip, SWITCH_Y + 0.25, VHALF_Y)
         gate = hold.gates[0]
         vwire("Metal2", gate, hold.gate_via(gate, "Metal2"), CODE_Y[bit])
         via(gate, CODE_Y[bit], "Metal2", "Metal3")
 
-    # hold well, tied to vhalf
+    # side hold well, tied to vhalf
     well_edge = sign * (site_x(-1) - 3.4)
     place("ntap1", site_x(-1) - 3.2, SWITCH_Y - 0.25, 1.0, sign, w="1u", l="1u")
     via(sign * (site_x(-1) - 2.7), SWITCH_Y + 0.25, "Metal1", "Metal2")
     vwire("Metal2", sign * (site_x(-1) - 2.7), SWITCH_Y + 0.25, VHALF_Y)
-    box("NWell", well_edge, SWITCH_Y - 0.49, sign * (site_x(-1) + 0.3 + 10.0 + 0.78 + 1.18 + 0.31),
-        SWITCH_Y + 0.81)
+    box("NWell", well_edge, SWITCH_Y - 0.49, sign * (hold_x(5) + 1.18 + 0.31), SWITCH_Y + 0.81)
+
+# middle hold well, tied to vhalf under the holds
+box("NWell", hold_x(0) - 0.31, SWITCH_Y - 2.6, -hold_x(0) + 0.31, SWITCH_Y + 0.81)
+pcell("ntap1", -0.5, SWITCH_Y - 2.2, w="1u", l="1u")
+via(0.0, SWITCH_Y - 1.7, "Metal1", "Metal2")
+vwire("Metal2", 0.0, SWITCH_Y - 1.7, VHALF_Y)
 
 for (pin, bit), xs in collectors.items():
     xs = xs + [x for (track_pin, net, x) in tracks if track_pin == pin and net == bit]
     hwire("Metal2", min(xs), max(xs), COLLECTOR_Y[(pin, bit)])
 
 # switch rail, code lines and vhalf
-pcell("ptap1", site_x(0) + 0.8, SWITCH_RAIL, w=um(16 * PITCH - 1.6), l="1u")
-hwire("Metal1", -VSS_X, VSS_X, SWITCH_RAIL + 0.5, 0.8)
+RAIL_GAP = 7.0                 # rail kept off the middle holds' well
+for sign in (1, -1):
+    place("ptap1", site_x(0) + 0.8, SWITCH_RAIL, -RAIL_GAP - site_x(0) - 0.8, sign,
+          w=um(-RAIL_GAP - site_x(0) - 0.8), l="1u")
+    hwire("Metal1", sign * VSS_X, sign * RAIL_GAP, SWITCH_RAIL + 0.5, 0.8)
 for bit in range(6):
     hwire("Metal3", site_x(-1) - 3.0, site_x(17) + 3.0, CODE_Y[bit])
     label("Metal3", site_x(-1) - 2.8, CODE_Y[bit], "code%d" % bit)
@@ -403,8 +457,9 @@ feedback = pcell("rhigh", -130.0, 1.0, w="0.5u", l=um(FEEDBACK[0]), b=FEEDBACK[1
 feedback_xi = -130.0 + 0.25
 feedback_xo = -130.0 + 0.25 + 0.68 * FEEDBACK[1]
 via(feedback_xi, 0.72, "Metal1", "Metal3")
-hwire("Metal3", feedback_xi, -94.0, 0.72)
-via(-94.0, 0.72, "Metal3", "TopMetal2")
+trunk_middle = (TRUNK[0] + TRUNK[1]) / 2
+hwire("Metal3", feedback_xi, trunk_middle, 0.72)
+via(trunk_middle, 0.72, "Metal3", "TopMetal2")
 via(feedback_xo, 0.72, "Metal1", "Metal3")
 vwire("Metal3", feedback_xo, 0.72, AMP_P_Y + 2.0)
 hwire("Metal3", feedback_xo, amp_p.strips[1], AMP_P_Y + 2.0)
@@ -434,13 +489,13 @@ hwire("Metal1", WELL[0] + 0.4, WELL[1] - 0.4, AMP_TAP + 0.5, 0.8)
 box("NWell", WELL[0], AMP_P_Y - 0.31, WELL[1], AMP_TAP + 1.3)
 label("Metal1", 0.0, AMP_TAP + 0.5, "vreg")
 label("Metal1", 0.0, AMP_RAIL + 0.5, "vss")
-hwire("Metal1", -VSS_X, 110.0, -0.2)
+hwire("Metal1", -VSS_X, VSS_X + 2.0, -0.2)
 for x in (-31.0, 31.0):
     vwire("Metal1", x, -0.2, AMP_RAIL + 0.5)
 for sign in (1, -1):
     vwire("Metal1", sign * VSS_X, -0.2, SWITCH_RAIL + 0.5)
-vwire("Metal1", 110.0, -0.2, 12.0)
-via(110.0, 12.0, "Metal1", "Metal5")
+vwire("Metal1", VSS_X + 2.0, -0.2, 12.0)
+via(VSS_X + 2.0, 12.0, "Metal1", "Metal5")
 
 # NMOS gate to the bias resistor and the disable switch
 gate_end = amp_n.gates[-1] + 1.3
