@@ -7,6 +7,7 @@ import pya
 UNIT = 9.25                    # array unit cap_cmim
 PITCH = 11.05                  # unit site, 0.6 um between the 10.45 um bottom plates (Mn.f)
 CHANNEL = 12.6                 # bus channel on the axis, for the two centre columns
+BUS_WIDTH = {3: 1.5, 4: 1.86, 5: 1.96}  # big bits' column buses, widened to their share of residual
 SWITCH_FINGER = 1.75           # switch finger, two a unit
 SWITCH_LENGTH = 0.13
 HOLD = (0.5, 0.5)              # hold PMOS w, l
@@ -190,6 +191,10 @@ def nets_in(pin, column):
                   key=lambda item: -1 if item == "fixed" else item, reverse=True)
 
 
+def column_of(x):
+    return 7 if -CHANNEL / 2 < x < 0 else 8 if 0 <= x < CHANNEL / 2 else None
+
+
 def track_x(pin, net, column):
     # The centre columns hold eight nets a side. Their buses run in a channel on the axis,
     # not under the units, so that no small-bit plate lies over five other buses.
@@ -199,7 +204,7 @@ def track_x(pin, net, column):
         offset = (0.5 if first else 1.5) + 2.0 * index
         return -offset if column == 7 else offset
     centre = site_x(column) + PITCH / 2
-    return centre - 1.0 if pin == "xi" else centre + 1.0
+    return centre - 1.1 if pin == "xi" else centre + 1.1
 
 
 tracks = {}
@@ -228,7 +233,7 @@ for (pin, net, x), (low, high) in tracks.items():
         vwire("Metal4", x, low, site_y(8) + PITCH / 2, 0.2)
         via(x, site_y(8) + PITCH / 2, "Metal4", "Metal5")
     else:
-        vwire("Metal4", x, COLLECTOR_Y[(pin, net)], high, 0.2)
+        vwire("Metal4", x, COLLECTOR_Y[(pin, net)], high, BUS_WIDTH.get(net, 0.2) if column_of(x) not in (7, 8) else 0.2)
         via(x, COLLECTOR_Y[(pin, net)], "Metal2", "Metal4")
 
 # DUMMY RING
@@ -251,10 +256,9 @@ for column in (-1, 16):
 
 
 # ARRAY EDGE
-# Switches under the bottom ring, from the axis outwards in bit order. The small bits'
-# plate resistors lie under the middle of the grid and their hold PMOS between the two
-# arrays' switches, so their buses stay short. Bits 3 to 5 keep theirs under the side ring.
-CENTRE_BITS = (0, 1, 2)
+# Switches under the bottom ring, from the axis outwards in bit order. The plate
+# resistors lie under the middle of the grid and the hold PMOS between the two arrays'
+# switches, so that no bus runs out to the array's side.
 
 
 def place(kind, x, y, width, sign, **params):
@@ -262,21 +266,16 @@ def place(kind, x, y, width, sign, **params):
 
 
 def resistor_x(bit):
-    if bit in CENTRE_BITS:
-        return -6.4 + 2.0 * bit
-    return site_x(-1) + 0.3 + 2.0 * (bit - 3)
+    return -2.4 - 2.0 * bit
 
 
 def hold_x(bit):
     return resistor_x(bit) + 0.78
 
 
-# Metal3 verticals through the ring band: bus vias, and the side resistors' lines
-blocked = [x for (pin, net, x) in tracks]
-for bit in range(6):
-    if bit not in CENTRE_BITS:
-        blocked += [resistor_x(bit) + 0.25, resistor_x(bit) + 0.93]
-blocked = sorted(set(round(value, 3) for value in blocked + [-value for value in blocked]))
+# Metal3 verticals through the ring band meet the buses' vias
+blocked = sorted(set(round(x, 3) for (pin, net, x) in tracks))
+RAIL_GAP = 12.6                # rail kept off the holds' well
 
 
 def clear_x(x, low, high):
@@ -291,7 +290,7 @@ def clear_x(x, low, high):
 
 collectors = {}
 for pin, sign in (("xi", 1), ("xo", -1)):
-    x = -7.0
+    x = -RAIL_GAP - 0.4
     for bit in range(6):
         fingers = 2 ** (bit + 1)
         width = 0.3 + fingers * (SWITCH_LENGTH + 0.38)
@@ -324,33 +323,19 @@ for pin, sign in (("xi", 1), ("xo", -1)):
                    SWITCH_Y, (HOLD[0], HOLD[1], 1), "below")
         vhalf_strip = hold.strips[1] if sign > 0 else hold.strips[0]
         collectors[(pin, bit)].append(plate_end)
-        if bit in CENTRE_BITS:
-            # Metal1 here, clear of the channel buses' vias, through the gap in the rail
-            vwire("Metal1", plate_end, resistor_y - 0.28, COLLECTOR_Y[(pin, bit)], 0.2)
-            via(plate_end, COLLECTOR_Y[(pin, bit)], "Metal1", "Metal2")
-            vwire("Metal1", hold_end, resistor_y - 0.28, SWITCH_Y + 0.3, 0.2)
-        else:
-            via(plate_end, resistor_y - 0.28, "Metal1", "Metal3")
-            vwire("Metal3", plate_end, resistor_y - 0.28, COLLECTOR_Y[(pin, bit)])
-            via(plate_end, COLLECTOR_Y[(pin, bit)], "Metal2", "Metal3")
-            via(hold_end, resistor_y - 0.28, "Metal1", "Metal3")
-            vwire("Metal3", hold_end, resistor_y - 0.28, SWITCH_Y + 0.25)
-            via(hold_end, SWITCH_Y + 0.25, "Metal1", "Metal3")
+        # Metal1, clear of the channel buses' vias, through the gap in the rail
+        vwire("Metal1", plate_end, resistor_y - 0.28, COLLECTOR_Y[(pin, bit)], 0.2)
+        via(plate_end, COLLECTOR_Y[(pin, bit)], "Metal1", "Metal2")
+        vwire("Metal1", hold_end, resistor_y - 0.28, SWITCH_Y + 0.3, 0.2)
         via(vhalf_strip, SWITCH_Y + 0.25, "Metal1", "Metal2")
         vwire("Metal2", vhalf_strip, SWITCH_Y + 0.25, VHALF_Y)
         gate = hold.gates[0]
         vwire("Metal2", gate, hold.gate_via(gate, "Metal2"), CODE_Y[bit])
         via(gate, CODE_Y[bit], "Metal2", "Metal3")
 
-    # side hold well, tied to vhalf
-    well_edge = sign * (site_x(-1) - 3.4)
-    place("ntap1", site_x(-1) - 3.2, SWITCH_Y - 0.25, 1.0, sign, w="1u", l="1u")
-    via(sign * (site_x(-1) - 2.7), SWITCH_Y + 0.25, "Metal1", "Metal2")
-    vwire("Metal2", sign * (site_x(-1) - 2.7), SWITCH_Y + 0.25, VHALF_Y)
-    box("NWell", well_edge, SWITCH_Y - 0.49, sign * (hold_x(5) + 1.18 + 0.31), SWITCH_Y + 0.81)
 
-# middle hold well, tied to vhalf under the holds
-box("NWell", hold_x(0) - 0.31, SWITCH_Y - 2.6, -hold_x(0) + 0.31, SWITCH_Y + 0.81)
+# hold well, tied to vhalf under the holds
+box("NWell", hold_x(5) - 0.31, SWITCH_Y - 2.6, -hold_x(5) + 0.31, SWITCH_Y + 0.81)
 pcell("ntap1", -0.5, SWITCH_Y - 2.2, w="1u", l="1u")
 via(0.0, SWITCH_Y - 1.7, "Metal1", "Metal2")
 vwire("Metal2", 0.0, SWITCH_Y - 1.7, VHALF_Y)
@@ -360,15 +345,14 @@ for (pin, bit), xs in collectors.items():
     hwire("Metal2", min(xs), max(xs), COLLECTOR_Y[(pin, bit)])
 
 # switch rail, code lines and vhalf
-RAIL_GAP = 7.0                 # rail kept off the middle holds' well
 for sign in (1, -1):
     place("ptap1", site_x(0) + 0.8, SWITCH_RAIL, -RAIL_GAP - site_x(0) - 0.8, sign,
           w=um(-RAIL_GAP - site_x(0) - 0.8), l="1u")
     hwire("Metal1", sign * VSS_X, sign * RAIL_GAP, SWITCH_RAIL + 0.5, 0.8)
 for bit in range(6):
-    hwire("Metal3", site_x(-1) - 3.0, site_x(17) + 3.0, CODE_Y[bit])
-    label("Metal3", site_x(-1) - 2.8, CODE_Y[bit], "code%d" % bit)
-hwire("Metal2", site_x(-1) - 2.7, site_x(17) + 2.7, VHALF_Y)
+    hwire("Metal3", site_x(0), site_x(16), CODE_Y[bit])
+    label("Metal3", site_x(0) + 0.2, CODE_Y[bit], "code%d" % bit)
+hwire("Metal2", site_x(0), site_x(16), VHALF_Y)
 
 # SIDE COLUMNS
 # Fixed load pieces, xi's on the left and xo's on the right, under the pin trunks'
