@@ -12,8 +12,8 @@ SWITCH_FINGER = 1.75           # switch finger, two a unit
 SWITCH_LENGTH = 0.13
 HOLD = (0.5, 0.5)              # hold PMOS w, l
 PLATE_RESISTOR = (46.16, 1)    # rhigh l, b: 93 um unbent
-FIXED_IN = (68.0, 40.87)       # two pieces on xi, cap_cmim w, l
-FIXED_OUT = (68.0, 50.26)      # two pieces on xo
+FIXED_IN = (68.0, 39.49)       # two pieces on xi, cap_cmim w, l
+FIXED_OUT = (68.0, 47.09)      # two pieces on xo
 COUPLE = (67.5, 49.33)         # 5 pF, xi to the NMOS gate
 BYPASS = (68.0, 19.06)         # vhalf
 AMP_N = (128.0, 0.5, 64)       # w, l, ng
@@ -375,12 +375,11 @@ for pin, sign, pieces in (("xi", 1, FIXED_IN), ("xo", -1, FIXED_OUT)):
     plates = []
     for piece in range(2):
         plates.append(side_cap(sign, top, pieces))
-        top -= pieces[1] + 1.2
+        top -= pieces[1] + 2.0     # TopMetal1 1.64 um apart
     for x1, y1, x2, y2 in plates:
         inner = x2 + 0.6 if sign > 0 else x1 - 0.6
         box("Metal5", inner, y1 - 0.6, sign * (site_x(-1) + 0.4), y2 + 0.6)
     if pin == "xi":
-        top -= 0.6
         plates.append(side_cap(sign, top, COUPLE, inset=0.5))
         couple = plates[-1]
     else:
@@ -478,8 +477,8 @@ for x in (-31.0, 31.0):
     vwire("Metal1", x, -0.2, AMP_RAIL + 0.5)
 for sign in (1, -1):
     vwire("Metal1", sign * VSS_X, -0.2, SWITCH_RAIL + 0.5)
-vwire("Metal1", VSS_X + 2.0, -0.2, 12.0)
-via(VSS_X + 2.0, 12.0, "Metal1", "Metal5")
+vwire("Metal1", VSS_X + 2.0, -0.2, bypass[1] + 1.0)
+via(VSS_X + 2.0, bypass[1] + 1.0, "Metal1", "Metal5")
 
 # NMOS gate to the bias resistor and the disable switch
 gate_end = amp_n.gates[-1] + 1.3
