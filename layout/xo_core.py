@@ -168,14 +168,12 @@ VHALF_Y = SWITCH_RAIL + 1.6
 GRID_Y = VHALF_Y + 0.6
 
 
-
-
 def site_y(row):
     return GRID_Y + (row + 1) * PITCH
 
 
 TOP = site_y(9)
-VSS_X = -site_x(-1) + 4.0      # vss verticals outside the side holds
+VSS_X = -site_x(-1) + 4.0      # vss verticals beside the ring
 COLLECTOR_Y = {}
 for index, key in enumerate([(pin, bit) for bit in range(6) for pin in ("xi", "xo")]):
     COLLECTOR_Y[key] = site_y(-1) + 0.7 + 0.65 * index
@@ -189,10 +187,6 @@ def net_of(row, column):
 def nets_in(pin, column):
     return sorted({net_of(row, column) for row in range(8) if ROWS[row] == pin},
                   key=lambda item: -1 if item == "fixed" else item, reverse=True)
-
-
-def column_of(x):
-    return 7 if -CHANNEL / 2 < x < 0 else 8 if 0 <= x < CHANNEL / 2 else None
 
 
 def track_x(pin, net, column):
@@ -233,7 +227,8 @@ for (pin, net, x), (low, high) in tracks.items():
         vwire("Metal4", x, low, site_y(8) + PITCH / 2, 0.2)
         via(x, site_y(8) + PITCH / 2, "Metal4", "Metal5")
     else:
-        vwire("Metal4", x, COLLECTOR_Y[(pin, net)], high, BUS_WIDTH.get(net, 0.2) if column_of(x) not in (7, 8) else 0.2)
+        width = 0.2 if abs(x) < CHANNEL / 2 else BUS_WIDTH.get(net, 0.2)
+        vwire("Metal4", x, COLLECTOR_Y[(pin, net)], high, width)
         via(x, COLLECTOR_Y[(pin, net)], "Metal2", "Metal4")
 
 # DUMMY RING
@@ -259,8 +254,6 @@ for column in (-1, 16):
 # Switches under the bottom ring, from the axis outwards in bit order. The plate
 # resistors lie under the middle of the grid and the hold PMOS between the two arrays'
 # switches, so that no bus runs out to the array's side.
-
-
 def place(kind, x, y, width, sign, **params):
     return pcell(kind, x if sign > 0 else -x - width, y, **params)
 
