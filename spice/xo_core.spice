@@ -16,7 +16,7 @@ xarray_in xi code0 code1 code2 code3 code4 code5 vhalf vss xo_cap_array
 xarray_out xo code0 code1 code2 code3 code4 code5 vhalf vss xo_cap_array
 
 * FIXED LOAD
-xfixed_in0 xi vss cap_cmim w=68u l=39.49u ; with the pin, 12 pF a side at code 0
+xfixed_in0 xi vss cap_cmim w=68u l=39.49u ; with the pin and the drawn wiring, 12.3 pF at code 0
 xfixed_in1 xi vss cap_cmim w=68u l=39.49u
 xfixed_out0 xo vss cap_cmim w=68u l=47.09u
 xfixed_out1 xo vss cap_cmim w=68u l=47.09u
