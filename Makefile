@@ -7,10 +7,10 @@ JOBS ?= 3
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: test unit layout layout-png signoff run bench amplitude crossings clean
+.PHONY: test unit layout extract layout-png signoff run bench amplitude crossings clean
 
 # README test command: unit tests, the drawn core, then the sign-off of every configuration
-test: unit layout signoff
+test: unit layout extract signoff
 
 unit:
 	python3 tests/run_unit.py
@@ -18,6 +18,12 @@ unit:
 # drawn core into build/gds/xo_core.gds
 layout:
 	$(KLAYOUT) -r layout/xo_core.py
+
+# Magic's extraction of the drawn core, with each transistor's fingers as one instance
+# of ng fingers, as the schematic has them; every capacitor is kept
+extract: layout
+	signoff extract signoff/xo_core.toml xo_core
+	python3 layout/merge_fingers.py build/extracted/xo_core.spice build/extracted/xo_core.merged.spice
 
 # picture of the drawn core for the documents
 layout-png: layout

@@ -47,21 +47,21 @@ xload_n load_mid clk_out 0 0 sg13_lv_nmos w=0.55u l=0.13u as=0.187p ad=0.187p ps
 set wr_singlescale
 set wr_vecnames
 save i(v.xcrystal.vmotional) clk_out vddd xi xo xluaxo.vreg i(vvdd) i(vvddd)
-+ xluaxo.xcore.xarray_in.plate0 xluaxo.xcore.xarray_in.plate2 xluaxo.xcore.xarray_in.plate4
-+ xluaxo.xcore.xarray_out.plate0 xluaxo.xcore.xarray_out.plate2 xluaxo.xcore.xarray_out.plate4
++ xluaxo.xcore.xarray_in_plate0 xluaxo.xcore.xarray_in_plate2 xluaxo.xcore.xarray_in_plate4
++ xluaxo.xcore.xarray_out_plate0 xluaxo.xcore.xarray_out_plate2 xluaxo.xcore.xarray_out_plate4
 tran 25p 8u
 let motional = i(v.xcrystal.vmotional)
 let vddd_rail = v(vddd)
 let vreg_rail = v(xluaxo.vreg)
 let idd_vdd = -i(vvdd)
 let idd_vddd = -i(vvddd)
-* off plates at code 42
-let plate_in0 = v(xluaxo.xcore.xarray_in.plate0)
-let plate_in2 = v(xluaxo.xcore.xarray_in.plate2)
-let plate_in4 = v(xluaxo.xcore.xarray_in.plate4)
-let plate_out0 = v(xluaxo.xcore.xarray_out.plate0)
-let plate_out2 = v(xluaxo.xcore.xarray_out.plate2)
-let plate_out4 = v(xluaxo.xcore.xarray_out.plate4)
+* off plates at code 42, by the extraction's net names
+let plate_in0 = v(xluaxo.xcore.xarray_in_plate0)
+let plate_in2 = v(xluaxo.xcore.xarray_in_plate2)
+let plate_in4 = v(xluaxo.xcore.xarray_in_plate4)
+let plate_out0 = v(xluaxo.xcore.xarray_out_plate0)
+let plate_out2 = v(xluaxo.xcore.xarray_out_plate2)
+let plate_out4 = v(xluaxo.xcore.xarray_out_plate4)
 wrdata xo_run.txt motional clk_out vddd_rail vreg_rail xi xo idd_vdd idd_vddd
 + plate_in0 plate_in2 plate_in4 plate_out0 plate_out2 plate_out4
 .endc
