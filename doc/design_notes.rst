@@ -109,3 +109,82 @@ Whole circuit
   now stands just ahead of the block that it feeds, which gives 969, 1395 and
   2129 fill-ins at tt, slow_cold and fast_hot, against 1279, 3047 and 2121
   without the wiring (0.1 us runs with ``rusage``).
+
+Settled amplitude
+-----------------
+
+- The 5 pC kick of xo_run was taken as about half the final amplitude without
+  a settled run. ``make amplitude`` puts zero growth at 14.5 to 16.7 pC
+  (schematic), so the kick started near a third of it. xo_run now kicks with
+  11.5 pC, 80% of the smallest settled charge (fast_hot).
+- The off-plate extremes were taken over the whole run, which includes the
+  1 ns kick step on xi. They now come from the last microsecond, as the
+  README describes them.
+- xi's bias comes through the 5 M feedback resistor, with a time constant of
+  about 90 us, so in an 8 us run xi stays near its small-signal level (0.70 to
+  0.83 V) while the mean of xo falls to 0.60 V. This is not mended. xo_run
+  prints both late means so that it can be seen, and the xi extremes of
+  ``make amplitude`` are high by about the difference.
+- The first pattern for signoff's run names in the amplitude script rejected
+  names such as ``code_42.0``. It now reads them, and a test holds it.
+
+Corner crossings and mismatch
+-----------------------------
+
+- ``signoff sim`` refused the clock-buffer bench because its deck never uses
+  {vdd}. The buffer runs from vddd alone, and its rows now give that reason.
+- The operating-point bench of the chain needs gmin stepping at every run. It
+  turns off ngspice's fall-back to a transient operating point, so a failed
+  operating point voids the run instead of leaving a wrong vreg.
+
+Core layout and extraction
+--------------------------
+
+- Stacked vias with 0.29 um pads broke the minimum metal area (M2.d, M3.d).
+  The pads are 0.38 um.
+- The gate via of each hold PMOS sat 0.2 um from its source and drain vias on
+  the 0.5 um finger (M2.b). The gate strap now runs 0.45 um out in Metal1
+  before its via.
+- Drain stubs came too close to the column buses' via pads (M3.b). Each stub
+  is placed at least 0.6 um from every bus.
+- A 0.2 um Metal1 stub between a 0.3 um pad and a 0.26 um strap left notches,
+  and Via1 pads stacked at 0.45 um on 0.16 um finger strips left 848 more
+  (M1.b). The stub is as wide as the pad, and one continuous 0.21 um Metal1
+  column runs under the pads.
+- The flat bias rhigh lay within 0.15 um of the PMOS gate-strap poly (Sal.d,
+  pSD.b and the rhigh rules). The PMOS row was raised by 1 um.
+- The vhalf bypass's bottom plate sat 0.2 um from the ring's (M5.b). Both are
+  vss, so a Metal5 bridge joins them.
+- A feedback resistor of l = 14.166 um put PCell shapes off the 5 nm grid.
+  It is l = 14.17 um, which is 1543.4 um unbent.
+- Large cap_cmim PCells draw their TopMetal1 to within 0.02 um of the MIM
+  edge, against 0.215 um for the unit, so side pieces broke TM1.b. They moved
+  out by 0.1 um, and the retuned pieces stand 2.0 um apart.
+- Widening the grid left a vss vertical at a fixed coordinate running through
+  a hold PMOS, which LVS found as vss shorted to code5. The vertical is now
+  placed from the grid, and the bypass's vss via stack from the bypass, whose
+  fixed height had left three plates off vss after the retune.
+- The first extraction gave 0.69 LSB of DNL at typical. The small bits' buses
+  ran under five others in the centre columns and out to resistors at the
+  array's side, about 30 fF of residual a unit against 10 fF for bit 5. A bus
+  channel on the axis with every plate resistor and hold in the middle cut it
+  to about 13 fF, but DNL stayed at 0.65 LSB, because bit 5 then had the least
+  residual a unit and bits 5 and 4 came out above their binary share. The big
+  bits' buses were widened until the steps matched, which gives 0.13 LSB and
+  costs about 0.16 pF of span.
+- The planted layout fault first gave bit 5 31 units and bit 4 17. After the
+  bus changes the same patch joins the plates of bits 4 and 5, and its text
+  was rewritten to say so. LVS still catches it.
+- Magic writes every finger as a transistor of its own, so the extracted core
+  has 454 transistors where the schematic has 32 multi-finger ones, and xo_run
+  ran past its 30 minute limit at tt and slow_cold. A 0.3 us run at tt took
+  103 s on the extraction against 24 s on the schematic. ``make extract`` now
+  merges the fingers that share all four nets, model and length into one
+  instance of ng fingers with summed sizes, keeping every capacitor, and the
+  benches simulate that netlist (27 s for the same run). signoff still matches
+  it against the schematic and against Magic's capacitance.
+- The arrays span 7.38 pF (xi) and 7.42 pF (xo) on the extraction, against
+  7.93 pF on the schematic, because the extracted off-state residual and the
+  widened buses take about 0.6 pF. The fixed load centres both pins at about
+  12.3 and 19.7 pF. A unit of about 9.55 um would restore the 8 pF span and is
+  not drawn yet.
