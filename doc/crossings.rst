@@ -259,6 +259,83 @@ on the same commit.
 
 Every sample lies within the 1.164 to 1.236 V of the vreg_mismatch row.
 
+Drawn core
+----------
+
+The core's benches were run again on its extraction (Magic, capacitance only,
+each transistor's fingers merged into one instance) with
+``make crossings CROSSING_BENCHES="core_ac array_dnl" JOBS=3`` on commit
+da2de9f. The other blocks are schematics in these runs. Every row is met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - rneg, Ohm (at least 150)
+     - rneg at 105 C, Ohm
+     - array_dnl, LSB (at most 0.5)
+     - xi code 0 to 63, pF
+     - xo code 0 to 63, pF
+   * - ss_cold_high
+     - 218.1
+     - 194.4
+     - 0.118
+     - 13.16 to 21.36
+     - 13.24 to 21.48
+   * - ss_hot_low
+     - 193.6
+     - 193.6
+     - 0.121
+     - 13.16 to 21.35
+     - 13.25 to 21.49
+   * - ff_hot_low
+     - 267.4
+     - 267.4
+     - 0.183
+     - 11.68 to 18.28
+     - 11.29 to 17.93
+   * - sf_cold
+     - 255.4
+     - 226.4
+     - 0.131
+     - 12.39 to 19.78
+     - 12.28 to 19.71
+   * - sf_hot
+     - 226.4
+     - 226.4
+     - 0.144
+     - 12.42 to 19.81
+     - 12.27 to 19.71
+   * - fs_cold
+     - 258.9
+     - 230.7
+     - 0.133
+     - 12.37 to 19.77
+     - 12.27 to 19.71
+   * - fs_hot
+     - 230.7
+     - 230.7
+     - 0.142
+     - 12.40 to 19.80
+     - 12.27 to 19.71
+   * - ss_bcs
+     - 285.8
+     - 257.9
+     - 0.156
+     - 11.49 to 18.09
+     - 11.28 to 17.92
+   * - ff_wcs
+     - 205.8
+     - 205.8
+     - 0.121
+     - 13.31 to 21.50
+     - 13.27 to 21.51
+
+The least negative resistance on the extraction is 193.6 Ohm at ss_hot_low,
+against 195.3 Ohm on the schematic before the core was drawn. The load at the
+code ends follows the MIM corner, from 11.3 pF with bcs capacitors to 21.5 pF
+with wcs.
+
 Findings
 --------
 
@@ -289,5 +366,8 @@ Not run
   core_ac_low and the whole circuit (xo_run) were not run at the crossings.
 - Mismatch was run at the crossings on vreg_op alone, at the three corners
   above.
-- Every figure is from the schematic. The crossings must be run again once the
-  core is drawn and extracted.
+- The supply-chain and buffer figures above are from the schematic. The core's
+  two benches were run again on the drawn core (below). The other benches do
+  not simulate the core's layout, except vreg_op, whose figures above are from
+  the core's schematic load.
+
