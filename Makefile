@@ -22,7 +22,7 @@ layout:
 # Magic's extraction of the drawn core, with each transistor's fingers as one instance
 # of ng fingers, as the schematic has them; every capacitor is kept
 extract: layout
-	signoff extract signoff/xo_core.toml xo_core
+	signoff extract signoff/xo_core.toml xo_core -D extracted=
 	python3 layout/merge_fingers.py build/extracted/xo_core.spice build/extracted/xo_core.merged.spice
 
 # picture of the drawn core for the documents
