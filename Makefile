@@ -35,11 +35,11 @@ signoff:
 	exit $$status
 
 # whole circuit at one corner
-run:
+run: extract
 	signoff sim $(CONFIG) xo_run --corner $(CORNER)
 
 # one bench at one corner: make bench BENCH=ldo_loop CORNER=fast_hot
-bench:
+bench: extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # each block's shortest bench at the crossing corners, outside CI
@@ -48,7 +48,7 @@ CROSSINGS := tests/crossings/crossings.toml
 CROSSING_CORNERS := ss_cold_high,ss_hot_low,ff_hot_low,sf_cold,sf_hot,fs_cold,fs_hot,ss_bcs,ff_wcs
 CROSSING_BENCHES := bg_start ldo_loop vreg_op core_ac array_dnl buffer_check
 
-crossings:
+crossings: extract
 	@mkdir -p build/crossings; status=0; \
 	for bench in $(CROSSING_BENCHES); do \
 	  signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) \
@@ -59,7 +59,7 @@ crossings:
 # settled amplitude at every corner, outside CI: make amplitude KICKS=12p,18p CODE=42 JOBS=3
 # The decaying kick misses main_corners by design, so signoff's status is printed and the
 # script, which fails on any run without figures, decides.
-amplitude:
+amplitude: extract
 	rm -rf build/amplitude
 	@status=0; signoff sim $(CONFIG) xo_run --corner tt,slow_cold,fast_hot --at kick=$(KICKS) \
 		--at code=$(CODE) -j $(JOBS) --out build/amplitude || status=$$?; echo "== signoff sim exit status $$status"

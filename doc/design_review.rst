@@ -176,7 +176,8 @@ estimate, which are not built yet.
        two kicks and interpolates the zero-growth charge in ln Q. xo_run
        kicks at about 80% of the smallest settled charge. The drive level is
        stated as the circuit gives it, and a regulated mode is later work.
-     - ``make amplitude``, main_typical and main_corners
+     - ``make amplitude`` on commit 0c2b25f (schematic), with its table in
+       the README, and main_typical and main_corners in CI on the extraction
    * - A2
      - At fast_hot with 10 pC the off plates reached -0.19 and 1.21 V, and
        xi swung 1.38 V peak to peak on a 1.2 V rail at the settled
@@ -184,7 +185,9 @@ estimate, which are not built yet.
      - Loss and reliability at the settled amplitude
      - A plate or pin that goes more than 0.3 V beyond a rail at any
        corner is mended by centring the plate bias or limiting the swing.
-     - The extremes that ``make amplitude`` prints at every corner
+     - The extremes that ``make amplitude`` prints at every corner. On
+       commit 0c2b25f (schematic) the worst is xi at tt, 0.282 V above vreg,
+       so no change was needed.
    * - A3
      - Mismatch of the untrimmed bandgap and of the LDO was run nowhere on
        vreg, while rneg_low_vreg assumes vreg within 3%.
@@ -192,7 +195,9 @@ estimate, which are not built yet.
      - An operating-point bench of the chain runs 20 fixed-seed samples at
        every corner, and core_ac_low runs at the lower of 1.164 V and the
        slow_cold mean less three sigma.
-     - vreg_mismatch (20 samples at every corner) and rneg_low_vreg
+     - vreg_mismatch (20 samples at every corner) and rneg_low_vreg. The
+       slow_cold mean less three sigma is 1.185 V (commit 08bb8c4), so
+       core_ac_low stays at 1.164 V.
    * - A4
      - The corners were never crossed (slow and cold at the highest supply,
        fast and hot at the lowest, sf and fs, passives against transistors).
@@ -200,7 +205,8 @@ estimate, which are not built yet.
      - Crossing corners in a configuration outside the sign-off set, each
        block's shortest bench run once and recorded. Slow and hot is kept as
        the project rows rneg_hot and bandgap_startup_hot at every corner.
-     - ``make crossings`` and the crossings record
+     - ``make crossings`` on commit e4c35e2 (schematic), and its core benches
+       again on commit da2de9f (extracted), with every row met
    * - A5
      - A model that takes each bit's capacitance from the netlist that it is
        compared with copies any weighting, so code bits 4 and 5 swapped give

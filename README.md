@@ -12,6 +12,8 @@ The amplifier is a complementary inverter on sg13_lv whose NMOS gate is
 ac-coupled from xi and biased from the bandgap, so its current follows the
 reference at every corner. Two 6-bit binary-weighted cap_cmim arrays span
 12 to 20 pF a side, and a self-biased slicer on vddd squares xi into clk_out.
+The amplifier and both arrays are drawn as one common-centroid core, and every
+bench of the macro simulates its extraction.
 
 ## Bench crystal
 
@@ -29,7 +31,13 @@ Every bench uses one crystal model, placed outside the macro.
 | Q | about 26,500 |
 
 With 12 to 20 pF a side this pulls the crystal by about 100 ppm, so one LSB
-is between 1 and 2.5 ppm. The drive level stays below 200 uW.
+is between 1 and 2.5 ppm.
+
+The core's swing is limited by the 1.2 V rail, not by its bias, so the drive
+level follows the load. At the settled amplitude the crystal dissipates 204 to
+268 uW at code 42 (3.7 to 4.2 mA of motional current in 30 Ohm), and more at
+higher codes (see Settled amplitude). A mode that regulates the drive is not
+built.
 
 ## Blocks
 
@@ -49,7 +57,7 @@ is between 1 and 2.5 ppm. The drive level stays below 200 uW.
 | ldo | spice/ldo.spice | Folded-cascode error amplifier, NMOS source follower, series RC compensation, vreg decoupling |
 | xo_amp | spice/xo_amp.spice | Complementary Pierce inverter with feedback resistor and enable |
 | xo_cap_array | spice/xo_cap_array.spice | 6-bit binary cap_cmim load array with switches and floating off plates |
-| xo_core | spice/xo_core.spice | Amplifier, both arrays and the plate-bias divider |
+| xo_core | spice/xo_core.spice, layout/xo_core.py | Amplifier, both arrays and the plate-bias divider, drawn |
 | clock_buffer | spice/clock_buffer.spice | Ac-coupled self-biased slicer, enable gate and output driver |
 | luaxo | spice/luaxo.spice | Top level |
 
@@ -64,6 +72,45 @@ is between 1 and 2.5 ppm. The drive level stays below 200 uW.
 | en | input | vddd | 1 runs the amplifier and the buffer |
 | code[5:0] | input | vddd | load code, 0 is 12 pF and 63 is 20 pF a side |
 | clk_out | output | vddd | 40 MHz square wave |
+
+## Core layout
+
+![Drawn oscillator core](doc/layout.png)
+
+layout/xo_core.py draws xo_core from the kit's PCells into
+build/gds/xo_core.gds (`make layout`), and `make extract` takes Magic's
+extraction of it, capacitance only. The core measures 349.9 by 134.8 um
+(47,167 um2).
+
+- The 126 array units sit in a grid of 16 columns by 8 rows on an 11.05 um
+  pitch, inside a ring of 52 dummy units with both plates on vss. The rows run
+  xi, xo, xi, xo, xo, xi, xo, xi from the bottom, so the point reflection about
+  the grid centre maps each array onto itself and both share one centroid.
+- Bits 5, 4 and 3 take whole columns (8, 4 and 2 per array) in pairs placed
+  symmetrically about the axis. Bits 2, 1 and 0 share the two centre columns,
+  with bit 0 and the grounded unit opposite it on the sites nearest the centre.
+- Top plates are joined by TopMetal1 row strips and TopMetal2 feeders to a
+  trunk on each side, xi on the left and xo mirrored on the right. The fixed
+  load is two equal pieces a side outside the trunks, with the 5 pF coupling
+  capacitor under xi's and the vhalf bypass under xo's.
+- Bottom plates drop to Metal4 column buses, drawn wider for bits 5, 4 and 3
+  (1.96, 1.86 and 1.5 um) so that the off-state residual of every bit keeps
+  its binary share. The switches sit in a row below the array, ordered by bit
+  from the axis outward, with the plate resistors and holds in the middle.
+- The amplifier lies on the axis below, the 120-finger PMOS over the 64-finger
+  NMOS with their drains joined in Metal3, between a ptap rail and an ntap
+  rail. The bent rhigh feedback resistor is to its left, and the bias
+  resistor, bias diode, enable inverter and divider to its right.
+
+Magic writes each finger as a transistor of its own, 454 in all, which made
+the whole-circuit transient about four times slower than the schematic.
+`make extract` therefore merges the fingers that share all four nets, model
+and length into one instance of ng fingers, as the schematic has them, and
+keeps every capacitor. signoff matches that netlist against the schematic and
+against Magic's capacitance. On core_ac the merged netlist gave 245.2, 217.1
+and 271.8 Ohm at tt, slow_cold and fast_hot, against 245.4, 217.3 and 272.1
+Ohm from Magic's netlist as written (`signoff sim signoff/xo_core.toml
+core_ac`, commits da2de9f and 4fee7aa).
 
 ## Results
 
@@ -129,10 +176,38 @@ its flow, and the supply phase-noise estimate, none of which is built yet.
 The whole CI, `.ci/run` on a clean clone of commit a7cd7be with an empty HOME
 on eight cores, took 746 s and ended with `SIGNOFF OPEN`.
 
+## Settled amplitude
+
+An 8 us run gives the growth rate of the amplitude, not its settled value,
+because the crystal's amplitude time constant is about 211 us. `make
+amplitude` therefore kicks the crystal with 12 and 18 pC at each corner, reads
+the growth of each run, and interpolates the charge of zero growth in ln Q.
+Every figure below is interpolated there, at code 42. They come from `make
+amplitude` on commit 0c2b25f, on the schematic of the core before it was drawn.
+The run has not been repeated on the extraction.
+
+| Corner | Settled charge (pC) | Motional current (mA) | Drive level (uW) | xi min to max (V) | xo min to max (V) | Off plates min to max (V) |
+|---|---|---|---|---|---|---|
+| tt | 15.8 | 4.02 | 243 | 0.005 to 1.482 | -0.038 to 1.209 | -0.086 to 1.389 |
+| slow_cold | 16.7 | 4.23 | 268 | -0.020 to 1.444 | -0.032 to 1.205 | -0.068 to 1.385 |
+| fast_hot | 14.5 | 3.69 | 204 | 0.045 to 1.473 | -0.043 to 1.207 | -0.086 to 1.365 |
+
+No pin or off plate goes more than 0.3 V beyond vss or vreg. The closest is xi
+at tt, 0.282 V above vreg. xi's bias comes through the 5 MOhm feedback resistor
+with a time constant of about 90 us, so within the run it stays near its
+small-signal level (0.70 to 0.83 V) while the mean of xo settles at 0.60 V.
+Centred like xo, xi would reach about 0.14 V beyond either rail (an estimate).
+xo_run kicks with 11.5 pC, 80% of the smallest settled charge.
+
+The swing is held by the rail, so the motional current grows with the load. At
+code 63 the drive level is expected to be about 1.3 times that at code 42,
+near 360 uW at slow_cold (an estimate, not run).
+
 ## Use
 
 The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with the
-kit's OSDI models, Python 3 with NumPy, and `signoff`, the sign-off command
+kit's OSDI models, KLayout with the kit's PCells (0.30.8 was used), Python 3
+with NumPy, and `signoff`, the sign-off command
 that judges every row of the specification. Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 stands in `signoff/pending`, which lists every row not yet met and every part
@@ -142,10 +217,20 @@ Two commands do all the set-up and the work:
 
 ```
 make run        # the whole circuit at typical (CORNER=slow_cold or fast_hot for the others)
-.ci/run         # installs what is missing, then the tests and the whole sign-off (make test)
+.ci/run         # installs what is missing, then the tests, the drawn core and the whole sign-off (make test)
 ```
 
-One bench at one corner runs with `make bench BENCH=ldo_loop CORNER=fast_hot`.
+`make test` runs the unit tests, draws and extracts the core (`make layout`,
+`make extract`) and runs `signoff run` on signoff/luaxo.toml and
+signoff/xo_core.toml. One bench at one corner runs with
+`make bench BENCH=ldo_loop CORNER=fast_hot`. Two longer sweeps stay outside
+CI, and their results are recorded here and in doc/crossings.rst:
+
+```
+make amplitude  # two kicks a corner that bracket the settled amplitude
+make crossings  # each block's shortest bench at the nine crossing corners
+make layout-png # doc/layout.png from the drawn core
+```
 
 ## Documents
 
@@ -153,3 +238,5 @@ One bench at one corner runs with `make bench BENCH=ldo_loop CORNER=fast_hot`.
   that covers each.
 - doc/design_notes.rst keeps each design failure met so far, with its cause
   and fix.
+- doc/crossings.rst keeps the runs at the crossings of the specification's
+  ranges.
