@@ -183,8 +183,13 @@ Core layout and extraction
   instance of ng fingers with summed sizes, keeping every capacitor, and the
   benches simulate that netlist (27 s for the same run). signoff still matches
   it against the schematic and against Magic's capacitance.
-- The arrays span 7.38 pF (xi) and 7.42 pF (xo) on the extraction, against
-  7.93 pF on the schematic, because the extracted off-state residual and the
-  widened buses take about 0.6 pF. The fixed load centres both pins at about
-  12.3 and 19.7 pF. A unit of about 9.55 um would restore the 8 pF span and is
-  not drawn yet.
+- The arrays span 7.38 pF (xi) and 7.42 pF (xo) on Magic's netlist as
+  written, against 7.93 pF on the schematic, because the extracted off-state
+  residual and the widened buses take about 0.5 pF. The fixed load centres
+  both pins at about 12.3 and 19.7 pF. A unit of about 9.55 um would restore
+  the 8 pF span and is not drawn yet.
+- With the fingers merged, xi's load reads about 0.1 pF higher at both code
+  ends (12.40 and 19.80 pF against 12.31 and 19.69 pF, array_dnl at tt), and
+  xo's within 20 fF. Only xi carries the 120-finger PMOS gate, whose fringe
+  and overlap capacitance the model computes for the merged instance as it
+  does for the schematic's. rneg moved by under 0.1%.

@@ -114,67 +114,72 @@ core_ac`, commits da2de9f and 4fee7aa).
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/luaxo.toml`
-within `.ci/run` on commit a7cd7be, on the schematic netlists of every block
-(no layout has been drawn yet). The verdict of that run was `SIGNOFF OPEN`: every row on
-transistors is met, and the rows of the parts not yet built stand in
-`signoff/pending`. Rows marked "project" are the project's own, added from the
-plan's budgets and its second review. array_dnl takes the worst of 20
-fixed-seed mismatch samples at typical, and array_dnl_corners runs nominal
-devices at every corner.
+All figures below come from one run of `.ci/run` in a clean clone of commit
+c7f1566 with an empty HOME, which ran `signoff run` on signoff/xo_core.toml and
+signoff/luaxo.toml. The drawn core's configuration ended `SIGNOFF PASS`: zero
+DRC errors in the kit's deck (density and antenna rules not run), an LVS match,
+47,167 um2 against the 50,000 um2 goal, the planted layout fault caught by
+LVS, and rneg on the extraction at every corner as in the table. The macro's
+configuration ended `SIGNOFF OPEN`, with every row on transistors met and the
+rows of the parts not yet built in `signoff/pending`.
 
-| Row | Limit | tt | slow_cold | fast_hot | Unit | Netlist | Run |
-|---|---|---|---|---|---|---|---|
-| main_typical (sustain_ratio) | at least 1 | 1.178 | | | | schematic | signoff run |
-| main_corners (sustain_ratio) | at least 1 | 1.178 | 1.190 | 1.160 | | schematic | signoff run |
-| rneg, worst of 64 codes | at least 150 | 249.0 | 219.2 | 277.8 | Ohm | schematic | signoff run |
-| idd_total, trim engine not in the circuit yet | at most 1.5 at tt | 0.824 | 0.816 | 0.884 | mA | schematic | signoff run |
-| bandgap_startup | at most 20 | 14.91 | 14.21 | 15.06 | us | schematic | signoff run |
-| bandgap_vce | at most 1.5 | 0.741 | 0.820 | 0.640 | V | schematic | signoff run |
-| ldo_phase_margin, no load | at least 50 | 63.1 | 70.0 | 62.2 | deg | schematic | signoff run |
-| ldo_phase_margin, 1 mA | at least 50 | 112.9 | 116.7 | 106.4 | deg | schematic | signoff run |
-| ldo_settle | at most 200 | 76.5 | 120.2 | 44.8 | us | schematic | signoff run |
-| ldo_peak | at most 1.32 | 1.200 | 1.199 | 1.197 | V | schematic | signoff run |
-| ldo_noise | at most 30 | 16.9 | 13.6 | 22.4 | nV/rtHz | schematic | signoff run |
-| ldo_psrr | at least 30 | 72.7 | 66.0 | 73.3 | dB | schematic | signoff run |
-| array_dnl, 20 samples | at most 0.5 | 0.189 | | | LSB | schematic | signoff run |
-| array_dnl_corners (project) | at most 0.5 | 0.178 | 0.144 | 0.240 | LSB | schematic | signoff run |
-| rneg_low_vreg, vreg at 1.164 V (project) | at least 150 | 246.7 | 216.6 | 276.0 | Ohm | schematic | signoff run |
-| vreg_level (project) | 1.164 to 1.236 | 1.200 | 1.199 | 1.197 | V | schematic | signoff run |
-| bandgap_noise (project) | at most 60 | 48.8 | 44.9 | 51.2 | nV/rtHz | schematic | signoff run |
-| bandgap_psrr (project) | at least 30 | 44.3 | 43.0 | 45.2 | dB | schematic | signoff run |
+"core extracted" marks the benches that simulate the drawn core from its
+extraction (Magic, capacitance only, fingers merged), with the other blocks as
+schematics. "schematic" marks those that do not contain the core. Rows marked
+"project" are the project's own, from the plan's budgets and its reviews.
+array_dnl takes the worst of 20 fixed-seed mismatch samples at typical,
+array_dnl_corners runs nominal devices, and vreg_mismatch runs 20 samples at
+every corner. The idd_total figure is the current of the bandgap, filter, LDO,
+core and clock buffer, without the trim engine. The specification holds it at
+typical only, and the other corners are printed for information.
 
-The idd_total figure is the current of the bandgap, filter, LDO, core and
-clock buffer. The trim engine is not in this circuit yet, so its idle current
-is not included. The specification holds idd_total at typical only, and the
-other corners are printed for information.
+| Row | Limit | tt | slow_cold | fast_hot | Unit | Netlist |
+|---|---|---|---|---|---|---|
+| main_typical (sustain_ratio) | at least 1 | 1.025 |  |  |  | core extracted |
+| main_corners (sustain_ratio) | at least 1 | 1.025 | 1.030 | 1.017 |  | core extracted |
+| rneg, worst of 64 codes | at least 150 | 245.2 | 217.1 | 271.8 | Ohm | core extracted |
+| idd_total, trim engine not in the circuit yet | at most 1.5 at tt | 0.691 | 0.702 | 0.720 | mA | core extracted |
+| bandgap_startup | at most 20 | 14.91 | 14.21 | 15.06 | us | schematic |
+| bandgap_vce | at most 1.5 | 0.741 | 0.820 | 0.640 | V | schematic |
+| ldo_phase_margin, no load | at least 50 | 63.2 | 70.0 | 62.2 | deg | core extracted |
+| ldo_phase_margin, 1 mA | at least 50 | 112.9 | 116.7 | 106.4 | deg | core extracted |
+| ldo_settle | at most 200 | 76.5 | 120.2 | 44.8 | us | core extracted |
+| ldo_peak | at most 1.32 | 1.200 | 1.199 | 1.197 | V | core extracted |
+| ldo_noise | at most 30 | 16.9 | 13.6 | 22.4 | nV/rtHz | core extracted |
+| ldo_psrr | at least 30 | 72.7 | 66.0 | 73.3 | dB | core extracted |
+| array_dnl, worst of 20 samples | at most 0.5 | 0.146 |  |  | LSB | core extracted |
+| array_dnl_corners (project) | at most 0.5 | 0.139 | 0.118 | 0.183 | LSB | core extracted |
+| rneg_low_vreg, vreg at 1.164 V (project) | at least 150 | 242.9 | 214.5 | 270.0 | Ohm | core extracted |
+| rneg_hot, 105 C (project) | at least 150 | 230.2 | 193.6 | 271.8 | Ohm | core extracted |
+| vreg_level (project) | 1.164 to 1.236 | 1.200 | 1.199 | 1.197 | V | core extracted |
+| vreg_mismatch, 20 samples (project) | 1.164 to 1.236 | 1.192 to 1.213 | 1.193 to 1.210 | 1.187 to 1.213 | V | core extracted |
+| bandgap_startup_hot, 105 C (project) | at most 20 | 17.01 | 18.76 | 15.06 | us | schematic |
+| bandgap_noise (project) | at most 60 | 48.8 | 44.9 | 51.2 | nV/rtHz | schematic |
+| bandgap_psrr (project) | at least 30 | 44.3 | 43.0 | 45.2 | dB | schematic |
+| buffer_duty_cycle, worst of three swings (project) | 45 to 55 | 48.5 | 49.4 | 48.1 | % | schematic |
+| buffer_swing, worst of three swings (project) | at least 95 | 100.0 | 100.0 | 100.0 | % | schematic |
 
-The same run of xo_run, at code 42 with the crystal kicked to about half its
-final amplitude, also printed these figures. The amplitude was still rising at
-the end of the 8 us run, so the swings are not the settled values.
+At typical, on the extraction, the load spans 12.40 to 19.80 pF on xi and
+12.27 to 19.71 pF on xo, each with its 1 pF pin (array_dnl). That is 7.40 and
+7.44 pF, short of the 8 pF that 12 to 20 pF needs, and stands in
+`signoff/pending`. The least margins are rneg slow and hot (193.6 Ohm against
+150) and bandgap settling slow and hot (18.76 us against 20).
+
+The same run of xo_run, at code 42 with the crystal kicked with 11.5 pC, also
+printed these figures (core extracted). The amplitude still grows slowly at
+8 us, so the swings are those of about 75% of the settled charge.
 
 | Figure | tt | slow_cold | fast_hot | Unit |
 |---|---|---|---|---|
-| Frequency | 40.012 | 40.011 | 40.013 | MHz |
-| clk_out duty cycle | 0.490 | 0.495 | 0.491 | |
-| xi swing, peak to peak | 0.505 | 0.488 | 0.520 | V |
-| xo swing, peak to peak | 1.123 | 1.112 | 1.129 | V |
-| Motional current amplitude, late window | 1.55 | 1.57 | 1.52 | mA |
-| Highest off-plate voltage, last microsecond | 1.163 | 1.167 | 1.140 | V |
-| Lowest off-plate voltage, last microsecond | 0.002 | 0.048 | -0.095 | V |
+| Frequency | 40.0093 | 40.0089 | 40.0097 | MHz |
+| clk_out duty cycle | 0.494 | 0.498 | 0.495 | |
+| Motional current amplitude, late window | 2.97 | 2.99 | 2.95 | mA |
+| xi, lowest to highest | 0.236 to 1.264 | 0.212 to 1.189 | 0.266 to 1.347 | V |
+| xo, lowest to highest | -0.022 to 1.186 | -0.019 to 1.175 | -0.028 to 1.193 | V |
+| Off plates, lowest to highest, last microsecond | 0.085 to 1.173 | 0.099 to 1.169 | 0.047 to 1.159 | V |
 
-At fast_hot the lowest off plate goes 95 mV below vss, so the switch's drain
-junction is forward-biased by that much at the peaks. At 95 mV and 105 C a
-junction carries only about 20 times its saturation current, but the margin
-will shrink as the amplitude settles, and the settled swing has not been run
-yet.
-
-The rows not yet met are those of the real-number model, the trim engine and
-its flow, and the supply phase-noise estimate, none of which is built yet.
-`signoff/pending` lists each with its reason.
-
-The whole CI, `.ci/run` on a clean clone of commit a7cd7be with an empty HOME
-on eight cores, took 746 s and ended with `SIGNOFF OPEN`.
+The whole CI took 874 s on eight cores and ended with exit status 0. The
+crossings of the specification's ranges are recorded in doc/crossings.rst.
 
 ## Settled amplitude
 
