@@ -4,7 +4,8 @@ Luaxo whole circuit oscillating from its operating point
 
 .param code=42                   ; bits 1, 3 and 5 on, so on and off plates both swing
 * The kick is 80% of the smallest settled charge, 14.45 pC at fast_hot in make amplitude
-* on commit 3fb05bc, so every corner starts just below its settled amplitude and grows.
+* on commit 3fb05bc (schematic) and 14.43 pC on commit 7694233 (core extracted), so every
+* corner starts just below its settled amplitude and grows.
 .param kick=11.5p
 .param bit0={floor(code/1)-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}

@@ -176,8 +176,9 @@ estimate, which are not built yet.
        two kicks and interpolates the zero-growth charge in ln Q. xo_run
        kicks at about 80% of the smallest settled charge. The drive level is
        stated as the circuit gives it, and a regulated mode is later work.
-     - ``make amplitude`` on commit 0c2b25f (schematic), with its table in
-       the README, and main_typical and main_corners in CI on the extraction
+     - ``make amplitude`` on commit 0c2b25f (schematic) and again on commit
+       7694233 (core extracted), with its table in the README, and
+       main_typical and main_corners in CI on the extraction
    * - A2
      - At fast_hot with 10 pC the off plates reached -0.19 and 1.21 V, and
        xi swung 1.38 V peak to peak on a 1.2 V rail at the settled
@@ -185,9 +186,10 @@ estimate, which are not built yet.
      - Loss and reliability at the settled amplitude
      - A plate or pin that goes more than 0.3 V beyond a rail at any
        corner is mended by centring the plate bias or limiting the swing.
-     - The extremes that ``make amplitude`` prints at every corner. On
-       commit 0c2b25f (schematic) the worst is xi at tt, 0.282 V above vreg,
-       so no change was needed.
+     - The extremes that ``make amplitude`` prints at every corner. The
+       worst is xi at tt, 0.282 V above vreg on the schematic (commit
+       0c2b25f) and 0.263 V on the extraction (commit 7694233), so no change
+       was needed.
    * - A3
      - Mismatch of the untrimmed bandgap and of the LDO was run nowhere on
        vreg, while rneg_low_vreg assumes vreg within 3%.

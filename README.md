@@ -34,8 +34,8 @@ With 12 to 20 pF a side this pulls the crystal by about 100 ppm, so one LSB
 is between 1 and 2.5 ppm.
 
 The core's swing is limited by the 1.2 V rail, not by its bias, so the drive
-level follows the load. At the settled amplitude the crystal dissipates 204 to
-268 uW at code 42 (3.7 to 4.2 mA of motional current in 30 Ohm), and more at
+level follows the load. At the settled amplitude the crystal dissipates 203 to
+264 uW at code 42 (3.7 to 4.2 mA of motional current in 30 Ohm), and more at
 higher codes (see Settled amplitude). A mode that regulates the drive is not
 built.
 
@@ -167,7 +167,7 @@ At typical, on the extraction, the load spans 12.40 to 19.80 pF on xi and
 
 The same run of xo_run, at code 42 with the crystal kicked with 11.5 pC, also
 printed these figures (core extracted). The amplitude still grows slowly at
-8 us, so the swings are those of about 75% of the settled charge.
+8 us, so the swings are those of 70 to 80% of the settled charge.
 
 | Figure | tt | slow_cold | fast_hot | Unit |
 |---|---|---|---|---|
@@ -187,26 +187,29 @@ An 8 us run gives the growth rate of the amplitude, not its settled value,
 because the crystal's amplitude time constant is about 211 us. `make
 amplitude` therefore kicks the crystal with 12 and 18 pC at each corner, reads
 the growth of each run, and interpolates the charge of zero growth in ln Q.
-Every figure below is interpolated there, at code 42. They come from `make
-amplitude` on commit 0c2b25f, on the schematic of the core before it was drawn.
-The run has not been repeated on the extraction.
+Every figure below is interpolated there, at code 42, from `make amplitude
+JOBS=6` on commit 7694233 with the core extracted.
 
 | Corner | Settled charge (pC) | Motional current (mA) | Drive level (uW) | xi min to max (V) | xo min to max (V) | Off plates min to max (V) |
 |---|---|---|---|---|---|---|
-| tt | 15.8 | 4.02 | 243 | 0.005 to 1.482 | -0.038 to 1.209 | -0.086 to 1.389 |
-| slow_cold | 16.7 | 4.23 | 268 | -0.020 to 1.444 | -0.032 to 1.205 | -0.068 to 1.385 |
-| fast_hot | 14.5 | 3.69 | 204 | 0.045 to 1.473 | -0.043 to 1.207 | -0.086 to 1.365 |
+| tt | 15.7 | 4.00 | 240 | 0.034 to 1.463 | -0.038 to 1.209 | 0.005 to 1.301 |
+| slow_cold | 16.6 | 4.20 | 264 | 0.003 to 1.421 | -0.032 to 1.204 | 0.017 to 1.301 |
+| fast_hot | 14.4 | 3.68 | 203 | 0.074 to 1.459 | -0.043 to 1.207 | -0.013 to 1.256 |
 
 No pin or off plate goes more than 0.3 V beyond vss or vreg. The closest is xi
-at tt, 0.282 V above vreg. xi's bias comes through the 5 MOhm feedback resistor
-with a time constant of about 90 us, so within the run it stays near its
-small-signal level (0.70 to 0.83 V) while the mean of xo settles at 0.60 V.
-Centred like xo, xi would reach about 0.14 V beyond either rail (an estimate).
-xo_run kicks with 11.5 pC, 80% of the smallest settled charge.
+at tt, 0.263 V above vreg. On the schematic of the core before it was drawn
+(commit 0c2b25f) the same run gave 14.5 to 16.7 pC, 204 to 268 uW and off
+plates from -0.086 to 1.389 V. The extracted bus capacitance divides the
+plates' swing. xi's bias comes through the 5 MOhm feedback resistor with a
+time constant of about 90 us, so within the run it stays near its
+small-signal level (0.70 to 0.75 V late in the run) while the mean of xo
+settles at 0.60 V. Centred like xo, xi would reach about 0.14 V beyond either
+rail (an estimate). xo_run kicks with 11.5 pC, 80% of the smallest settled
+charge.
 
 The swing is held by the rail, so the motional current grows with the load. At
 code 63 the drive level is expected to be about 1.3 times that at code 42,
-near 360 uW at slow_cold (an estimate, not run).
+near 350 uW at slow_cold (an estimate, not run).
 
 ## Use
 
