@@ -178,7 +178,9 @@ printed these figures (core extracted). The amplitude still grows slowly at
 | xo, lowest to highest | -0.022 to 1.186 | -0.019 to 1.175 | -0.028 to 1.193 | V |
 | Off plates, lowest to highest, last microsecond | 0.085 to 1.173 | 0.099 to 1.169 | 0.047 to 1.159 | V |
 
-The whole CI took 874 s on eight cores and ended with exit status 0. The
+The whole CI took 874 s on eight cores and ended with exit status 0. A
+second run in a clean clone of commit 3d745f2, which changed only documents
+and a bench comment, gave the same figures in 865 s. The
 crossings of the specification's ranges are recorded in doc/crossings.rst.
 
 ## Settled amplitude
