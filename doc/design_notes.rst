@@ -186,8 +186,17 @@ Core layout and extraction
 - The arrays span 7.38 pF (xi) and 7.42 pF (xo) on Magic's netlist as
   written, against 7.93 pF on the schematic, because the extracted off-state
   residual and the widened buses take about 0.5 pF. The fixed load centres
-  both pins at about 12.3 and 19.7 pF. A unit of about 9.55 um would restore
-  the 8 pF span and is not drawn yet.
+  both pins at about 12.3 and 19.7 pF.
+- The unit was then redrawn at 9.65 um (141 fF) on an 11.45 um site, because
+  the span goes with the unit squared over the unit plus its off residual,
+  and 9.55 um would have given only about 7.9 pF. The fixed pieces were cut
+  by 0.25 pF (xi) and 0.19 pF (xo) a piece. The larger grid moved the
+  coupling capacitor, which was stacked below the fixed pieces, off the NMOS
+  gate line, and LVS found the gate open. It is now placed from the bottom.
+  ``signoff sim signoff/luaxo.toml array_dnl --corner tt --samples 0`` on the
+  extraction then gave 11.94 to 20.03 pF (xi) and 11.94 to 20.06 pF (xo),
+  DNL 0.126 LSB, and core_ac at slow_cold 212.6 Ohm (189.4 Ohm at 105 C).
+  The core grew to 49,565 um2.
 - With the fingers merged, xi's load reads about 0.1 pF higher at both code
   ends (12.40 and 19.80 pF against 12.31 and 19.69 pF, array_dnl at tt), and
   xo's within 20 fF. Only xi carries the 120-finger PMOS gate, whose fringe

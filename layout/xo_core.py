@@ -4,16 +4,16 @@ import pya
 
 # SIZES
 # Device values as in spice/xo_core.spice, xo_amp.spice and xo_cap_array.spice.
-UNIT = 9.25                    # array unit cap_cmim
-PITCH = 11.05                  # unit site, 0.6 um between the 10.45 um bottom plates (Mn.f)
+UNIT = 9.65                    # array unit cap_cmim
+PITCH = 11.45                  # unit site, 0.6 um between the 10.85 um bottom plates (Mn.f)
 CHANNEL = 12.6                 # bus channel on the axis, for the two centre columns
 BUS_WIDTH = {3: 1.5, 4: 1.86, 5: 1.96}  # big bits' column buses, widened to their share of residual
 SWITCH_FINGER = 1.75           # switch finger, two a unit
 SWITCH_LENGTH = 0.13
 HOLD = (0.5, 0.5)              # hold PMOS w, l
 PLATE_RESISTOR = (46.16, 1)    # rhigh l, b: 93 um unbent
-FIXED_IN = (68.0, 39.49)       # two pieces on xi, cap_cmim w, l
-FIXED_OUT = (68.0, 47.09)      # two pieces on xo
+FIXED_IN = (68.0, 37.04)       # two pieces on xi, cap_cmim w, l
+FIXED_OUT = (68.0, 45.25)      # two pieces on xo
 COUPLE = (67.5, 49.33)         # 5 pF, xi to the NMOS gate
 BYPASS = (68.0, 19.06)         # vhalf
 AMP_N = (128.0, 0.5, 64)       # w, l, ng
@@ -351,6 +351,7 @@ hwire("Metal2", site_x(0), site_x(16), VHALF_Y)
 # Fixed load pieces, xi's on the left and xo's on the right, under the pin trunks'
 # TopMetal2. The coupling capacitor and the vhalf bypass take the bottom of each side.
 EDGE = site_x(-1) - 0.6        # inner edge of the side MIM, TopMetal1 1.64 um off the ring's
+COUPLE_BOTTOM = 1.44           # coupling capacitor's bottom plate reaches down to the NMOS gate line
 
 
 def side_cap(sign, top, size, inset=0.0):
@@ -373,7 +374,7 @@ for pin, sign, pieces in (("xi", 1, FIXED_IN), ("xo", -1, FIXED_OUT)):
         inner = x2 + 0.6 if sign > 0 else x1 - 0.6
         box("Metal5", inner, y1 - 0.6, sign * (site_x(-1) + 0.4), y2 + 0.6)
     if pin == "xi":
-        plates.append(side_cap(sign, top, COUPLE, inset=0.5))
+        plates.append(side_cap(sign, COUPLE_BOTTOM + COUPLE[1], COUPLE, inset=0.5))
         couple = plates[-1]
     else:
         bypass = side_cap(sign, top, BYPASS)

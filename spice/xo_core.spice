@@ -16,10 +16,10 @@ xarray_in xi code0 code1 code2 code3 code4 code5 vhalf vss xo_cap_array
 xarray_out xo code0 code1 code2 code3 code4 code5 vhalf vss xo_cap_array
 
 * FIXED LOAD
-xfixed_in0 xi vss cap_cmim w=68u l=39.49u ; with the pin and the drawn wiring, 12.3 pF at code 0
-xfixed_in1 xi vss cap_cmim w=68u l=39.49u
-xfixed_out0 xo vss cap_cmim w=68u l=47.09u
-xfixed_out1 xo vss cap_cmim w=68u l=47.09u
+xfixed_in0 xi vss cap_cmim w=68u l=37.04u ; with the pin and the drawn wiring, 11.9 pF at code 0
+xfixed_in1 xi vss cap_cmim w=68u l=37.04u
+xfixed_out0 xo vss cap_cmim w=68u l=45.25u
+xfixed_out1 xo vss cap_cmim w=68u l=45.25u
 
 * PLATE BIAS
 xheader divider_top en_b vreg vreg sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; off with en low
