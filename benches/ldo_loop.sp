@@ -46,5 +46,8 @@ meas ac phase_at_unity find phase_deg at=unity_gain_hz
 meas ac dc_loop_gain_db find gain_db at=1
 let phase_margin_deg = 180 + phase_at_unity
 print phase_margin_deg
+
+* CURVE FOR THE DATASHEET
+wrdata loop_gain.txt gain_db phase_deg
 .endc
 .end

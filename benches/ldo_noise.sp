@@ -57,5 +57,10 @@ let mirror_loads_nv = 1e9*sqrt(noise1.loads)
 let mirror_loads_pct = 100*noise1.loads/total^2
 let rest_pct = 100*rest/total^2
 print reference_chain_nv reference_chain_pct input_pair_nv input_pair_pct folding_sinks_nv folding_sinks_pct mirror_loads_nv mirror_loads_pct rest_pct
+
+* SPECTRUM FOR THE DATASHEET
+noise v(vreg) vsupply dec 10 10 10meg
+setplot previous
+wrdata vreg_noise.txt onoise_spectrum
 .endc
 .end

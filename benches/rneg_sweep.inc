@@ -55,6 +55,7 @@ repeat 64
 
   ac lin 1 40meg 40meg
   let rneg = -real(v(xi) - v(xo))
+  echo "curve rneg_ohm $code $&rneg"
   if $code = 0
     set rneg_zero = "$&rneg"
   end
