@@ -7,7 +7,7 @@ JOBS ?= 3
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: test unit layout extract layout-png signoff run bench amplitude crossings clean
+.PHONY: test unit layout extract layout-png plots signoff run bench amplitude crossings clean
 
 # README test command: unit tests, the drawn core, then the sign-off of every configuration
 test: unit layout extract signoff
@@ -28,6 +28,11 @@ extract: layout
 # picture of the drawn core for the documents
 layout-png: layout
 	$(KLAYOUT) -r layout/render.py
+
+# datasheet curves from a finished signoff run (needs matplotlib): make plots RUN=build/signoff/luaxo
+RUN ?= build/signoff/luaxo
+plots:
+	python3 doc/plots.py $(RUN) doc
 
 signoff:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
