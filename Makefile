@@ -7,7 +7,7 @@ JOBS ?= 3
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: test unit layout extract layout-png signoff run bench amplitude crossings clean
+.PHONY: test unit layout extract layout-png signoff run bench flow amplitude crossings clean
 
 # README test command: unit tests, the drawn core, then the sign-off of every configuration
 test: unit layout extract signoff
@@ -41,6 +41,10 @@ run: extract
 # one bench at one corner: make bench BENCH=ldo_loop CORNER=fast_hot
 bench: extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# trim engine through the kit's stock OpenROAD flow into build/flow, with KLayout's DRC
+flow:
+	flow/run.sh finish drc
 
 # each block's shortest bench at the crossing corners, outside CI
 # (make crossings CROSSING_BENCHES="core_ac array_dnl" reruns the core alone)
