@@ -1,7 +1,9 @@
 * The rail steps by 100 mV across 1.2 V, so dphi/dV is the slope at the working point.
+* The step waits 2 us, because at fast_hot xo's mean still settles after the kick, and
+* at 1 us the phase drifted by 1.2 mrad in 100 ns against a step of about 20 mrad.
 .param code=42
 .param kick=15p                  ; near the settled charge of 14.4 to 16.6 pC at code 42
-.param rail_low=1.15 rail_high=1.25 step_start=1u step_edge=10n
+.param rail_low=1.15 rail_high=1.25 step_start=2u step_edge=10n
 .param bit0={floor(code/1)-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)}
@@ -49,7 +51,7 @@ cload clk_out 0 100f
 set wr_singlescale
 set wr_vecnames
 save i(v.xcrystal.vmotional) xo vreg
-tran 25p 1.5u
+tran 25p 2.5u
 let motional = i(v.xcrystal.vmotional)
 wrdata step.txt motional xo vreg
 .endc

@@ -13,7 +13,7 @@ REQUIRED = ("time", "motional", "xo", "vreg")
 
 # Windows in seconds around step_start of the step deck. The one after the step leaves
 # 100 ns for the rail's 10 ns edge and the amplifier's fast nodes.
-STEP_START = 1.0e-6
+STEP_START = 2.0e-6
 BEFORE = (STEP_START - 0.4e-6, STEP_START)
 AFTER = (STEP_START + 0.1e-6, STEP_START + 0.5e-6)
 LEAST_STEP_V = 0.05
@@ -121,7 +121,11 @@ def phase_step(data, before=BEFORE, after=AFTER):
     if abs(step_v) < LEAST_STEP_V:
         raise MeasureError(f"the core's rail moved {1e3 * step_v:.1f} mV, not a supply step")
     dphi = phase_after - phase_before
+    middle = (before[0] + before[1]) / 2
+    early = window_phase(time, data["motional"], data["xo"], before[0], middle, centre=phase_before)[0]
+    late = window_phase(time, data["motional"], data["xo"], middle, before[1], centre=phase_before)[0]
     return {
+        "drift_rad": late - early,
         "phase_before_rad": phase_before,
         "phase_after_rad": phase_after,
         "phase_spread_rad": max(spread_before, spread_after),
@@ -183,6 +187,7 @@ def main():
     print(f"vn_100k_nv = {vn:.4g}")
     print(f"step_mv = {1e3 * step['step_v']:.4g}")
     print(f"phase_spread_mrad = {1e3 * step['phase_spread_rad']:.4g}")
+    print(f"drift_before_mrad = {1e3 * step['drift_rad']:.4g}")
     print(f"dphi_dv_rad_per_v = {step['dphi_dv_rad_per_v']:.5g}")
     print(f"l_100k_dbc = {level:.4g}")
     return 0

@@ -12,16 +12,16 @@ import pn_supply  # noqa: E402
 
 FREQUENCY = 40.0e6
 STEP = 25e-12
-LENGTH = 1.5e-6 + 2 * STEP
+LENGTH = pn_supply.AFTER[1] + 2 * STEP
 
 
-def waveforms(phase_jump, rail_jump=0.1, phase=-1.8, xo_shift=0.07):
+def waveforms(phase_jump, rail_jump=0.1, phase=-1.8, xo_shift=0.07, drift=0.0):
     """Motional current and a clipped xo that leads it by phase, then by phase + phase_jump
-    once the rail steps by rail_jump at 1 us."""
+    once the rail steps by rail_jump, with the lead moving by drift rad/s throughout."""
     time = np.arange(0.0, LENGTH, STEP)
     after = time >= pn_supply.STEP_START
     angle = 2 * np.pi * FREQUENCY * time
-    lead = phase + phase_jump * after
+    lead = phase + phase_jump * after + drift * time
     xo = 0.59 + xo_shift * after + 0.6 * np.clip(1.3 * np.sin(angle + lead), -1, 1)
     return {
         "time": time,
@@ -47,12 +47,18 @@ class PhaseStep(unittest.TestCase):
         self.assertAlmostEqual(result["step_v"], 0.1, delta=1e-4)
         self.assertAlmostEqual(result["dphi_dv_rad_per_v"], 0.3, delta=2e-3)
         self.assertAlmostEqual(result["frequency_mhz"], 40.0, delta=1e-6)
+        self.assertAlmostEqual(result["drift_rad"], 0.0, delta=1e-4)
 
     def test_sign_follows_lead(self):
         leading = pn_supply.phase_step(waveforms(0.03))["dphi_dv_rad_per_v"]
         lagging = pn_supply.phase_step(waveforms(-0.03))["dphi_dv_rad_per_v"]
         self.assertGreater(leading, 0.29)
         self.assertLess(lagging, -0.29)
+
+    def test_drift_before_the_step(self):
+        # halves of the 0.4 us window lie 0.2 us apart
+        result = pn_supply.phase_step(waveforms(0.03, drift=-1e4))
+        self.assertAlmostEqual(result["drift_rad"], -2e-3, delta=1e-4)
 
     def test_sign_follows_rail(self):
         falling = pn_supply.phase_step(waveforms(0.03, rail_jump=-0.1))["dphi_dv_rad_per_v"]
