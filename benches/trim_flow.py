@@ -117,6 +117,17 @@ def derate_pct(text):
     return 100 * least
 
 
+# AREA
+def die_um(text):
+    """Die width and height in um from the routed DEF."""
+    units = re.search(r"^UNITS DISTANCE MICRONS (\d+) ;", text, re.MULTILINE)
+    die = re.search(r"^DIEAREA \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \) ;", text, re.MULTILINE)
+    if not units or not die:
+        raise ReportError("the DEF has no UNITS or rectangular DIEAREA")
+    left, bottom, right, top = (int(value) / int(units.group(1)) for value in die.groups())
+    return right - left, top - bottom
+
+
 # POWER
 def total_power_w(text):
     """Total power and its leakage part in watts from OpenSTA's report_power."""
@@ -158,6 +169,7 @@ def main():
         routed = route_violations(route_log, read(reports / "5_route_drc.rpt"))
         antenna = antenna_violations(route_log)
         drc, density = drc_violations(read(reports / "6_drc.lyrdb"))
+        width, height = die_um(read(results / "6_final.def"))
 
         slack = {}
         derate = []
@@ -183,6 +195,8 @@ def main():
     print(f"drc_violations = {drc}")
     print(f"density_violations = {density}")
     print(f"violations = {routed + antenna + drc}")
+    print(f"width_um = {width:.2f}")
+    print(f"height_um = {height:.2f}")
     print(f"slack_slow_ns = {slack['slow']:.4f}")
     print(f"slack_fast_ns = {slack['fast']:.4f}")
     print(f"derate_pct = {min(derate):.2f}")

@@ -84,6 +84,16 @@ class Timing(unittest.TestCase):
             trim_flow.derate_pct("set_timing_derate -late 1.05\n")
 
 
+class Area(unittest.TestCase):
+    def test_die(self):
+        text = "VERSION 5.8 ;\nUNITS DISTANCE MICRONS 1000 ;\nDIEAREA ( 0 0 ) ( 230755 120400 ) ;\n"
+        self.assertEqual(trim_flow.die_um(text), (230.755, 120.4))
+
+    def test_die_missing_fails(self):
+        with self.assertRaises(trim_flow.ReportError):
+            trim_flow.die_um("UNITS DISTANCE MICRONS 1000 ;\n")
+
+
 class Power(unittest.TestCase):
     def test_total_and_leakage(self):
         total, leakage = trim_flow.total_power_w(case("power.rpt"))
