@@ -1,6 +1,6 @@
 * The rail steps by 100 mV across 1.2 V, so dphi/dV is the slope at the working point.
 * The step waits 2 us, because at fast_hot xo's mean still settles after the kick, and
-* at 1 us the phase drifted by 1.2 mrad in 100 ns against a step of about 20 mrad.
+* at 1 us the phase drifted by 1.2 mrad in 100 ns against a step of about 26 mrad.
 .param code=42
 .param kick=15p                  ; near the settled charge of 14.4 to 16.6 pC at code 42
 .param rail_low=1.15 rail_high=1.25 step_start=2u step_edge=10n
