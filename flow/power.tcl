@@ -1,4 +1,3 @@
-# Idle power at the typical Liberty with clk_ref stopped and clk_xo running.
 read_liberty $::env(POWER_LIB)
 read_db $::env(RESULTS)/6_final.odb
 read_spef $::env(RESULTS)/6_final.spef
@@ -6,8 +5,8 @@ read_sdc $::env(PROJECT_ROOT)/flow/constraint.sdc
 set_propagated_clock [all_clocks]
 
 # IDLE ACTIVITY
-# Every input holds still, and clk_ref is removed rather than given zero activity,
-# because a clock's own activity would override the port's.
+# OpenSTA takes no activity on a clock port (STA-0310), so clk_ref is removed as a
+# clock and its port then held still like every other input.
 set_power_activity -input -activity 0 -duty 0
 delete_clock [get_clocks clk_ref]
 set_power_activity -input_ports clk_ref -activity 0 -duty 0

@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Runs the kit's stock OpenROAD flow on rtl/trim_engine.sv in build/flow.
 set -euo pipefail
 root="$(cd "$(dirname "$0")/.." && pwd)"
 work="${FLOW_WORK:-$root/build/flow}"

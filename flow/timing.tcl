@@ -1,5 +1,3 @@
-# One corner's Liberty at a time on the routed block, with its extracted parasitics.
-# Environment: TIMING_LIB, TIMING_OUT, RESULTS (the flow's results folder), PROJECT_ROOT.
 read_liberty $::env(TIMING_LIB)
 read_db $::env(RESULTS)/6_final.odb
 read_spef $::env(RESULTS)/6_final.spef
