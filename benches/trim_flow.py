@@ -91,6 +91,12 @@ def worst_slack(text):
     return min(found.values())
 
 
+def setup_warnings(text):
+    """Warnings of check_setup (unclocked registers, unconstrained ports, loops), each
+    counted once, since the slack does not cover what they name."""
+    return len(re.findall(r"^Warning", text, re.MULTILINE))
+
+
 def derate_pct(text):
     """Least derate in percent that the timing session applied, early and late, on cell
     and net delays, read from the constraints it wrote back. A kind with no derate is 0."""
@@ -173,6 +179,7 @@ def main():
 
         slack = {}
         derate = []
+        warnings = 0
         for corner in ("slow", "fast"):
             out = folder / corner
             run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", ROOT / "flow" / "timing.tcl"],
@@ -180,6 +187,7 @@ def main():
                                "RESULTS": str(results), "PROJECT_ROOT": str(ROOT)})
             slack[corner] = worst_slack(read(f"{out}.slack.rpt"))
             derate.append(derate_pct(read(f"{out}.applied.sdc")))
+            warnings += setup_warnings(read(f"{out}.check.rpt"))
 
         out = folder / "idle.power.rpt"
         run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", ROOT / "flow" / "power.tcl"],
@@ -200,6 +208,7 @@ def main():
     print(f"slack_slow_ns = {slack['slow']:.4f}")
     print(f"slack_fast_ns = {slack['fast']:.4f}")
     print(f"derate_pct = {min(derate):.2f}")
+    print(f"timing_setup_warnings = {warnings}")
     print(f"idle_ua = {1e6 * power / VDDD_V:.3f}")
     print(f"stopped_ua = {1e6 * leakage / VDDD_V:.4f}")
     return 0

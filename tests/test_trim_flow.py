@@ -62,6 +62,12 @@ class Timing(unittest.TestCase):
             with self.assertRaises(trim_flow.ReportError):
                 trim_flow.worst_slack(text)
 
+    def test_setup_warnings(self):
+        self.assertEqual(trim_flow.setup_warnings(""), 0)
+        text = ("Warning: There are 2 output ports missing set_output_delay.\n  code[0]\n  code[1]\n"
+                "Warning: There are 1 unclocked register/latch pins.\n  gate_xo[0]/CLK\n")
+        self.assertEqual(trim_flow.setup_warnings(text), 2)
+
     def test_derate(self):
         self.assertAlmostEqual(trim_flow.derate_pct(case("applied.sdc")), 5.0, places=6)
 
