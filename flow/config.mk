@@ -15,8 +15,8 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.2
 
 # FLOORPLAN AND PLACEMENT
-export CORE_UTILIZATION = 65
-export PLACE_DENSITY = 0.75
+export CORE_UTILIZATION = 75
+export PLACE_DENSITY = 0.82
 
 # CLOCK TREE
 # Liberty's fanout limit of 8 binds the clock tree too.
