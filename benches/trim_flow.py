@@ -1,5 +1,6 @@
 import os
 import re
+import shutil
 import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
@@ -160,6 +161,8 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "trim_flow"))
     folder.mkdir(parents=True, exist_ok=True)
     work = folder / "flow"
+    # The flow starts from the RTL every time, because make would keep the stages of an older run.
+    shutil.rmtree(work, ignore_errors=True)
     if "FLOW_HOME" not in os.environ:
         print("trim_flow: FLOW_HOME is not set", file=sys.stderr)
         return 1
