@@ -7,7 +7,7 @@ JOBS ?= 3
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: test unit layout extract layout-png signoff run bench amplitude crossings clean
+.PHONY: test unit layout extract layout-png signoff run bench amplitude crossings trim trim-reset clean
 
 # README test command: unit tests, the drawn core, then the sign-off of every configuration
 test: unit layout extract signoff
@@ -64,6 +64,15 @@ amplitude: extract
 	@status=0; signoff sim $(CONFIG) xo_run --corner tt,slow_cold,fast_hot --at kick=$(KICKS) \
 		--at code=$(CODE) -j $(JOBS) --out build/amplitude || status=$$?; echo "== signoff sim exit status $$status"
 	python3 benches/xo_amplitude.py build/amplitude build/amplitude/settled.md
+
+# trim engine bench around the model at its default parameters, and the reset test
+TRIM_JOBS ?= 2
+
+trim:
+	python3 benches/trim_run.py --params tests/cases/trim_defaults.json --out build/trim --cases all --jobs $(TRIM_JOBS)
+
+trim-reset:
+	python3 benches/trim_reset.py --out build/trim_reset
 
 clean:
 	rm -rf build
