@@ -28,10 +28,10 @@ OPEN_CYCLES_MAX = SETTLE_CYCLES + GATE_CYCLES + TIMEOUT_CYCLES + OVERHEAD_CYCLES
 
 # CASES
 # Offsets are placed where the target falls at a fractional code of the crystal's own
-# pulling curve: both ends, inside the first and last steps, the MSB transitions, and
-# points spread over the range.
-OFFSET_POSITIONS = (0.0, 0.25, 0.5, 1.5, 2.5, 7.5, 10.7, 15.5, 21.3, 26.9, 31.5, 32.1, 37.3, 42.7, 47.5, 53.1,
-                    58.9, 60.5, 61.5, 62.5, 62.75, 63.0)
+# pulling curve: both ends and 0.2 LSB beyond them, inside the first and last steps,
+# the MSB transitions, and points spread over the range.
+OFFSET_POSITIONS = (-0.2, 0.0, 0.25, 0.5, 1.5, 2.5, 7.5, 10.7, 15.5, 21.3, 26.9, 31.5, 32.1, 37.3, 42.7, 47.5, 53.1,
+                    58.9, 60.5, 61.5, 62.5, 62.75, 63.0, 63.2)
 BEYOND_STEPS = 10.0
 DRIFT_PPM = 20.0
 SPECIAL_CASES = (
@@ -234,7 +234,7 @@ def plan_cases(frequencies, which):
     cases = []
     for position in OFFSET_POSITIONS:
         cases.append({
-            "name": f"offset_at_code_{position:g}".replace(".", "p"),
+            "name": f"offset_at_code_{position:g}".replace(".", "p").replace("-", "minus"),
             "scenario": "trim",
             "offset_ppm": offset_for(frequencies, position, target_hz),
             "target_count": TARGET_COUNT,

@@ -263,11 +263,13 @@ module trim_tb;
       @(pins or watchdog);
     #10;
     searched_code = code;
-    if (interrupt_pulse && fuse_prog) begin
-      cycles(PulseCycles / 2);
-      rst_n = 1'b0;
-      #20;
-      result_int("interrupted_pulse_cycles", 64'($rtoi((prog_fall - prog_rise) / CycleNs)));
+    if (interrupt_pulse) begin
+      if (fuse_prog) begin
+        cycles(PulseCycles / 2);
+        rst_n = 1'b0;
+        #20;
+      end
+      result_int("interrupted_pulse_cycles", pulses > 0 ? 64'($rtoi((prog_fall - prog_rise) / CycleNs)) : 0);
     end
 
     result_int("done", 64'(trim_done));

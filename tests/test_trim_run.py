@@ -172,6 +172,13 @@ class Judging(unittest.TestCase):
         self.assertEqual(trim_run.judge(case("partial", "reset_pulse"), table, partial)["failed"], [])
         whole = dict(partial, fuse_code=45, fused_code=45, fused_hz=table[45])
         self.assertIn("partial_rejected", trim_run.judge(case("partial", "reset_pulse"), table, whole)["failed"])
+        unpulsed = dict(partial, fail=1, pulses=0, data_moves=0, fuse_code=0, fused_code=0,
+                        interrupted_pulse_cycles=0)
+        del unpulsed["fused_hz"]
+        trim_run.check_keys(unpulsed, "reset_pulse")
+        failed = trim_run.judge(case("partial", "reset_pulse"), table, unpulsed)["failed"]
+        self.assertIn("partial_rejected", failed)
+        self.assertIn("pulse", failed)
 
     def test_restarted_search_fails(self):
         table = falling_table(top=TARGET_HZ + 165.0)
