@@ -1,4 +1,4 @@
-// Real-number model of the Luaxo oscillator: frequency against load code, supply and crystal.
+// Real-number model of the Luaxo oscillator: frequency and amplitude against load code and supply.
 `timescale 1ns / 1ps
 
 module luaxo_model #(
@@ -6,25 +6,31 @@ module luaxo_model #(
   parameter real FS_HZ = 40.0e6,          // series resonance
   parameter real CM_F = 5.0e-15,          // motional capacitance
   parameter real C0_F = 2.0e-12,          // shunt capacitance
-  parameter real TAU_S = 211.0e-6,        // 2Q / w, amplitude and frequency settling
+  parameter real RM_OHM = 30.0,           // motional resistance
+  parameter real TAU_S = 211.0e-6,        // 2 Lm / Rm, amplitude and frequency settling
 
   // PACKAGE
   parameter real CPIN_F = 1.0e-12,        // each pin to vss
   parameter real CACROSS_F = 0.2e-12,     // pin to pin
 
   // CORE, FROM .AC OF THE DRAWN CORE
-  // Defaults are the extracted core at tt from array_dnl in the CI run on commit c7f1566.
-  // The model bench replaces them with the same corner's .ac.
-  parameter real CXI0_F = 12.40e-12,      // xi at code 0
-  parameter real LSBXI_F = 0.11746e-12,   // (C(63) - C(0)) / 63 at xi
-  parameter real CXO0_F = 12.27e-12,      // xo at code 0
-  parameter real LSBXO_F = 0.11810e-12,   // (C(63) - C(0)) / 63 at xo
-  parameter real CXIXO_F = 0.0,           // core's own xi to xo capacitance
+  // Defaults are the model bench at tt. The bench sets them from the same corner's .ac
+  // before it runs the trim.
+  parameter real CXI0_F = 10.5664e-12,    // xi to vss at code 0, pin stray excluded
+  parameter real LSBXI_F = 0.125338e-12,  // (C(63) - C(0)) / 63 at xi
+  parameter real CXO0_F = 10.4375e-12,    // xo to vss at code 0, pin stray excluded
+  parameter real LSBXO_F = 0.125972e-12,  // (C(63) - C(0)) / 63 at xo
+  parameter real CXIXO_F = 0.835055e-12,  // core's own xi to xo capacitance at code 0
+  parameter real LSBXIXO_F = -7.90787e-15,  // (C(63) - C(0)) / 63 from xi to xo
 
-  // SUPPLY AND AMPLITUDE
+  // SUPPLY
   parameter real VREG0_V = 1.2,           // vreg where the capacitances were taken
   parameter real PUSH_PPM_PER_V = 0.0,    // static pushing, .ac at two vreg values
-  parameter real AMPLITUDE_PPM = 0.0      // settled amplitude against the .ac load
+
+  // AMPLITUDE
+  parameter real XO_FUNDAMENTAL = 1.19,   // fundamental at xo over vreg / 2, rail-limited swing
+  parameter real AMPLITUDE_PPM = 0.0,     // settled amplitude against the .ac load
+  parameter real AMPLITUDE_PUSH_PPM_PER_V = 0.0  // amplitude following vreg, an estimate
 ) (
   input  logic       en,                  // 0 stops the crystal (open or disabled)
   input  logic [5:0] code,
@@ -32,6 +38,8 @@ module luaxo_model #(
   input  real        vreg_v,
   output logic       clk_xo
 );
+
+  localparam real TWO_PI = 6.283185307179586;
 
   // LOAD
   // Bit k weighs exactly 2^k mean steps, so the load is linear in the code.
@@ -43,19 +51,52 @@ module luaxo_model #(
     return CXO0_F + LSBXO_F * real'(c) + CPIN_F;
   endfunction
 
+  // The off plates of the two arrays face each other across alternate rows, so the
+  // core's own xi to xo capacitance falls as bits are switched on.
+  function automatic real core_across_f(input logic [5:0] c);
+    return CXIXO_F + LSBXIXO_F * real'(c);
+  endfunction
+
+  // series pair of the pins, and what lies across them besides the crystal's own C0
   function automatic real load_f(input logic [5:0] c);
     real xi_f, xo_f;
     xi_f = pin_xi_f(c);
     xo_f = pin_xo_f(c);
-    return xi_f * xo_f / (xi_f + xo_f) + CXIXO_F + CACROSS_F;
+    return xi_f * xo_f / (xi_f + xo_f) + CACROSS_F + core_across_f(c);
+  endfunction
+
+  // AMPLITUDE
+  // xo clips at vss and vreg, so its fundamental follows vreg. The motional current
+  // charges xo's load and the capacitance across the pins, which sees both pins'
+  // swings, xi's being xo's scaled by the ratio of the pin loads.
+  function automatic real xo_amplitude_v(input real vreg);
+    return XO_FUNDAMENTAL * 0.5 * vreg;
+  endfunction
+
+  function automatic real motional_current_a(input logic [5:0] c, input real vreg);
+    real xi_f, xo_f, across_f;
+    xi_f = pin_xi_f(c);
+    xo_f = pin_xo_f(c);
+    across_f = C0_F + CACROSS_F + core_across_f(c);
+    return TWO_PI * FS_HZ * xo_amplitude_v(vreg) * (xo_f + across_f * (1.0 + xo_f / xi_f));
+  endfunction
+
+  function automatic real drive_level_w(input logic [5:0] c, input real vreg);
+    real current;
+    current = motional_current_a(c, vreg);
+    return 0.5 * RM_OHM * current * current;
   endfunction
 
   // FREQUENCY
+  // crystal equation at the .ac load, then the settled amplitude and the supply
+  function automatic real load_hz(input logic [5:0] c, input real offset);
+    return FS_HZ * (1.0 + 1.0e-6 * offset) * $sqrt(1.0 + CM_F / (C0_F + load_f(c)));
+  endfunction
+
   function automatic real target_hz(input logic [5:0] c, input real offset, input real vreg);
-    real pulling;
-    pulling = CM_F / (2.0 * (C0_F + load_f(c)));
-    return FS_HZ * (1.0 + 1.0e-6 * offset) * (1.0 + pulling)
-           * (1.0 + 1.0e-6 * (AMPLITUDE_PPM + PUSH_PPM_PER_V * (vreg - VREG0_V)));
+    real shift_ppm;
+    shift_ppm = AMPLITUDE_PPM + (PUSH_PPM_PER_V + AMPLITUDE_PUSH_PPM_PER_V) * (vreg - VREG0_V);
+    return load_hz(c, offset) * (1.0 + 1.0e-6 * shift_ppm);
   endfunction
 
   real freq_hz;                           // running frequency, settles towards the target
