@@ -7,7 +7,7 @@ JOBS ?= 3
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: test unit layout extract layout-png signoff run bench amplitude crossings clean
+.PHONY: test unit layout extract layout-png signoff run bench amplitude model-fit crossings clean
 
 # README test command: unit tests, the drawn core, then the sign-off of every configuration
 test: unit layout extract signoff
@@ -64,6 +64,21 @@ amplitude: extract
 	@status=0; signoff sim $(CONFIG) xo_run --corner tt,slow_cold,fast_hot --at kick=$(KICKS) \
 		--at code=$(CODE) -j $(JOBS) --out build/amplitude || status=$$?; echo "== signoff sim exit status $$status"
 	python3 benches/xo_amplitude.py build/amplitude build/amplitude/settled.md
+
+# amplitude terms of the model at tt, outside CI: make model-fit SETTLED=15.7p JOBS=2
+# The kicks above the settled charge decay and miss the main rows by design, so the
+# script, which fails on any run without figures, decides.
+SETTLED ?= 15.7p
+FIT_KICKS ?= 12p,15.7p,18p
+FIT_REFERENCES ?= 1.2,1.1
+model-fit: extract
+	rm -rf build/model_fit
+	signoff sim $(CONFIG) model --corner tt --out build/model_fit/model || true
+	signoff sim $(CONFIG) xo_run --corner tt --at kick=$(FIT_KICKS) -j $(JOBS) --out build/model_fit/kicks || true
+	signoff sim tests/model_fit/model_fit.toml xo_run_vref --corner tt --at reference=$(FIT_REFERENCES) \
+		-j $(JOBS) --out build/model_fit/vref || true
+	python3 benches/model_fit.py --model build/model_fit/model/spec/model/tt --kicks build/model_fit/kicks \
+		--settled $(SETTLED) --vref build/model_fit/vref
 
 clean:
 	rm -rf build

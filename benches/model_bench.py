@@ -257,9 +257,10 @@ def load_frequency(core):
     return SERIES_HZ * math.sqrt(1.0 + MOTIONAL_F / (SHUNT_F + load))
 
 
-def static_pushing(low, high):
-    """ppm of frequency per volt of vreg between two sweeps, the mean of codes 0 and 63."""
-    if abs(high["vreg"] - low["vreg"]) < 1e-3:
+def static_pushing(first, second):
+    """ppm of frequency per volt of vreg between two sweeps, at codes 0 and 63."""
+    low, high = sorted((first, second), key=lambda sweep: sweep["vreg"])
+    if high["vreg"] - low["vreg"] < 1e-3:
         raise BenchError("the two vreg levels are not apart")
     slopes = []
     for code in (0, CODES - 1):
@@ -379,7 +380,7 @@ def run_trim(folder, root, parameters_path):
 
 # BENCH
 def figure(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
+    print(f"{name} = {value:.9g}", flush=True)
 
 
 def main():
@@ -405,7 +406,7 @@ def main():
         levels = read_sweeps(simulate(folder, "pushing", pushing_deck(header, netlist, root)))
         if len(levels) != len(REFERENCES_V):
             raise BenchError(f"the pushing deck printed {len(levels)} vreg levels, not {len(REFERENCES_V)}")
-        slopes = static_pushing(levels[1], levels[0])
+        slopes = static_pushing(*levels)
         parameters["PUSH_PPM_PER_V"] = sum(slopes) / len(slopes)
 
         figure("vreg_v", parameters["VREG0_V"])
@@ -431,6 +432,7 @@ def main():
         figure("freq_error_code", code)
         figure("model_code0_mhz", model[0]["hz"] * 1e-6)
         figure("model_code63_mhz", model[CODES - 1]["hz"] * 1e-6)
+        figure(f"load_code{AMPLITUDE_CODE}_mhz", model[AMPLITUDE_CODE]["load_hz"] * 1e-6)
         figure(f"motional_code{AMPLITUDE_CODE}_ma", model[AMPLITUDE_CODE]["motional_a"] * 1e3)
         figure(f"drive_code{AMPLITUDE_CODE}_uw", model[AMPLITUDE_CODE]["drive_w"] * 1e6)
 
