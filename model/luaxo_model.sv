@@ -14,8 +14,8 @@ module luaxo_model #(
   parameter real CACROSS_F = 0.2e-12,     // pin to pin
 
   // CORE, FROM .AC OF THE DRAWN CORE
-  // Defaults are the model bench at tt. The bench sets them from the same corner's .ac
-  // before it runs the trim.
+  // Defaults are the model bench at tt on commit a75a335, core extracted. The bench sets
+  // them from the same corner's .ac before it runs the trim.
   parameter real CXI0_F = 10.5664e-12,    // xi to vss at code 0, pin stray excluded
   parameter real LSBXI_F = 0.125338e-12,  // (C(63) - C(0)) / 63 at xi
   parameter real CXO0_F = 10.4375e-12,    // xo to vss at code 0, pin stray excluded
@@ -25,12 +25,19 @@ module luaxo_model #(
 
   // SUPPLY
   parameter real VREG0_V = 1.2,           // vreg where the capacitances were taken
-  parameter real PUSH_PPM_PER_V = 0.0,    // static pushing, .ac at two vreg values
+  parameter real PUSH_PPM_PER_V = 0.2475, // static pushing, .ac at two vreg values
 
   // AMPLITUDE
-  parameter real XO_FUNDAMENTAL = 1.19,   // fundamental at xo over vreg / 2, rail-limited swing
-  parameter real AMPLITUDE_PPM = 0.0,     // settled amplitude against the .ac load
-  parameter real AMPLITUDE_PUSH_PPM_PER_V = 0.0  // amplitude following vreg, an estimate
+  // Fitted by benches/model_fit.py from the runs of make model-fit at tt and code 42,
+  // core extracted as on commit a75a335: xo_run kicked with 12, 15.7 and 18 pC, and
+  // xo_run_vref at references of 1.2 and 1.1 V, against this model's .ac load of
+  // 40.009014 MHz.
+  parameter real XO_FUNDAMENTAL = 1.19,   // fundamental at xo over vreg / 2, at 15.7 pC
+  parameter real AMPLITUDE_PPM = -17.7,   // settled amplitude against the .ac load
+  // Amplitude and rail move together, so the amplitude adds little pushing. The 0.19 ppm
+  // between the two references is near the integrator's own 0.27 ppm (reltol 1e-5 against
+  // 1e-4 at 15.7 pC), so this is an estimate.
+  parameter real AMPLITUDE_PUSH_PPM_PER_V = 1.9
 ) (
   input  logic       en,                  // 0 stops the crystal (open or disabled)
   input  logic [5:0] code,
