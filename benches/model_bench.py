@@ -426,7 +426,7 @@ def main():
         error, code, pin = cap_error(model, sweep["codes"])
         figure("cap_error_max_pct", error)
         figure("cap_error_code", code)
-        print(f"# worst model error at code {code}, pin {pin}", flush=True)
+        print(f"model_bench: worst load error at code {code}, pin {pin}", file=sys.stderr, flush=True)
         error, code = frequency_error(model, sweep["codes"])
         figure("freq_error_max_ppm", error)
         figure("freq_error_code", code)
