@@ -126,7 +126,10 @@ module luaxo_model #(
       freq_hz = freq_hz + (target_hz(code, offset_ppm, vreg_v) - freq_hz)
                 * (1.0 - $exp(-0.5 / (freq_hz * TAU_S)));
       edge_s = edge_s + 0.5 / freq_hz;
+      // The wait is always near a half period, never zero.
+      /* verilator lint_off ZERODLY */
       #(edge_s * 1.0e9 - $realtime);
+      /* verilator lint_on ZERODLY */
       if (en) clk_xo = ~clk_xo;
     end
   end
