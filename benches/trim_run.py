@@ -9,8 +9,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ("tb/trim_tb.sv", "model/luaxo_model.sv", "rtl/trim_engine.sv")
-MODEL_PARAMETERS = ("FS_HZ", "CM_F", "C0_F", "TAU_S", "CPIN_F", "CACROSS_F", "CXI0_F", "LSBXI_F", "CXO0_F",
-                    "LSBXO_F", "CXIXO_F", "VREG0_V", "PUSH_PPM_PER_V", "AMPLITUDE_PPM")
+MODEL_PARAMETERS = ("FS_HZ", "CM_F", "C0_F", "RM_OHM", "TAU_S", "CPIN_F", "CACROSS_F", "CXI0_F", "LSBXI_F",
+                    "CXO0_F", "LSBXO_F", "CXIXO_F", "LSBXIXO_F", "VREG0_V", "PUSH_PPM_PER_V",
+                    "XO_FUNDAMENTAL", "AMPLITUDE_PPM", "AMPLITUDE_PUSH_PPM_PER_V")
 CODES = 64
 
 # ENGINE TIMING IN CLK_REF CYCLES
