@@ -14,22 +14,22 @@ module luaxo_model #(
   parameter real CACROSS_F = 0.2e-12,     // pin to pin
 
   // CORE, FROM .AC OF THE DRAWN CORE
-  // Defaults are the model bench at tt on commit a75a335, core extracted. The bench sets
+  // Defaults are the model bench at tt on commit 6e4fd8b, core extracted. The bench sets
   // them from the same corner's .ac before it runs the trim.
-  parameter real CXI0_F = 10.5664e-12,    // xi to vss at code 0, pin stray excluded
-  parameter real LSBXI_F = 0.125338e-12,  // (C(63) - C(0)) / 63 at xi
-  parameter real CXO0_F = 10.4375e-12,    // xo to vss at code 0, pin stray excluded
-  parameter real LSBXO_F = 0.125972e-12,  // (C(63) - C(0)) / 63 at xo
-  parameter real CXIXO_F = 0.835055e-12,  // core's own xi to xo capacitance at code 0
-  parameter real LSBXIXO_F = -7.90787e-15,  // (C(63) - C(0)) / 63 from xi to xo
+  parameter real CXI0_F = 10.0876e-12,    // xi to vss at code 0, pin stray excluded
+  parameter real LSBXI_F = 0.136582e-12,  // (C(63) - C(0)) / 63 at xi
+  parameter real CXO0_F = 10.0819e-12,    // xo to vss at code 0, pin stray excluded
+  parameter real LSBXO_F = 0.137246e-12,  // (C(63) - C(0)) / 63 at xo
+  parameter real CXIXO_F = 0.852858e-12,  // core's own xi to xo capacitance at code 0
+  parameter real LSBXIXO_F = -8.25978e-15,  // (C(63) - C(0)) / 63 from xi to xo
 
   // SUPPLY
   parameter real VREG0_V = 1.2,           // vreg where the capacitances were taken
-  parameter real PUSH_PPM_PER_V = 0.2475, // static pushing, .ac at two vreg values
+  parameter real PUSH_PPM_PER_V = 0.3064, // static pushing, .ac at two vreg values
 
   // AMPLITUDE
   // Fitted by benches/model_fit.py from the runs of make model-fit at tt and code 42,
-  // core extracted as on commit a75a335: xo_run kicked with 12, 15.7 and 18 pC, and
+  // core extracted with the 9.25 um unit (commit a75a335): xo_run kicked with 12, 15.7 and 18 pC, and
   // xo_run_vref at references of 1.2 and 1.1 V, against this model's .ac load of
   // 40.009014 MHz.
   parameter real XO_FUNDAMENTAL = 1.19,   // fundamental at xo over vreg / 2, at 15.7 pC
