@@ -430,6 +430,10 @@ def main():
         error, code = frequency_error(model, sweep["codes"])
         figure("freq_error_max_ppm", error)
         figure("freq_error_code", code)
+        rows = ["code,model_load_hz,model_settled_hz,ac_load_hz"]
+        rows += [f"{c},{model[c]['load_hz']:.3f},{model[c]['hz']:.3f},{load_frequency(sweep['codes'][c]):.3f}"
+                 for c in range(CODES)]
+        Path(folder, "frequency.csv").write_text("\n".join(rows) + "\n")
         figure("model_code0_mhz", model[0]["hz"] * 1e-6)
         figure("model_code63_mhz", model[CODES - 1]["hz"] * 1e-6)
         figure(f"load_code{AMPLITUDE_CODE}_mhz", model[AMPLITUDE_CODE]["load_hz"] * 1e-6)

@@ -35,6 +35,20 @@ def columns(path, count):
     return list(zip(*rows))
 
 
+def columns_csv(path, count):
+    with open(path) as handle:
+        lines = [line.strip() for line in handle if line.strip()]
+    if len(lines) < 2:
+        raise SystemExit("plots: no data in %s" % path)
+    rows = []
+    for line in lines[1:]:
+        fields = line.split(",")
+        if len(fields) != count:
+            raise SystemExit("plots: garbled line in %s: %s" % (path, line))
+        rows.append([float(value) for value in fields])
+    return list(zip(*rows))
+
+
 def figure(title, xlabel, ylabel):
     fig, axis = plt.subplots(figsize=(5.0, 3.2), dpi=100)
     axis.set_title(title, fontsize=10)
@@ -50,6 +64,20 @@ def save(fig, out, name):
     fig.savefig(path)
     plt.close(fig)
     print("wrote", path)
+
+
+# FREQUENCY AGAINST CODE
+def frequency(run, out):
+    fig, axis = figure("Frequency against code", "load code", "offset from 40 MHz (ppm)")
+    for corner in CORNERS:
+        path = os.path.join(run_folder(run, "model", corner), "frequency.csv")
+        data = columns_csv(path, 4)
+        ppm = lambda values: [(value / 40.0e6 - 1.0) * 1e6 for value in values]
+        axis.plot(data[0], ppm(data[3]), STYLE[corner], linewidth=2.5, alpha=0.35,
+                  label=corner + ", extracted .ac")
+        axis.plot(data[0], ppm(data[1]), STYLE[corner] + "--", linewidth=1.0, label=corner + ", model")
+    axis.legend(fontsize=7)
+    save(fig, out, "curve_frequency.png")
 
 
 # RNEG AGAINST CODE
@@ -99,6 +127,7 @@ if __name__ == "__main__":
     if len(sys.argv) != 3:
         raise SystemExit("usage: plots.py RUN_FOLDER OUT_FOLDER")
     run, out = sys.argv[1], sys.argv[2]
+    frequency(run, out)
     rneg(run, out)
     loop(run, out)
     noise(run, out)
