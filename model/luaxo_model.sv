@@ -29,7 +29,8 @@ module luaxo_model #(
 
   // AMPLITUDE
   // Fitted by benches/model_fit.py from the runs of make model-fit at tt and code 42,
-  // core extracted with the 9.25 um unit (commit a75a335): xo_run kicked with 12, 15.7 and 18 pC, and
+  // core extracted with the 9.25 um unit (commit a75a335): xo_run kicked with 12, 15.7
+  // and 18 pC, and
   // xo_run_vref at references of 1.2 and 1.1 V, against this model's .ac load of
   // 40.009014 MHz.
   parameter real XO_FUNDAMENTAL = 1.19,   // fundamental at xo over vreg / 2, at 15.7 pC
