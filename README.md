@@ -114,6 +114,9 @@ core_ac`, commits da2de9f and 4fee7aa).
 
 ## Results
 
+The latest run is `.ci/run` in a clean clone of commit 5eda1de, after the arrays were redrawn with a 9.65 um unit and the model, trim engine, flow and phase-noise estimate were added. Its figures are in doc/datasheet.md, section Electrical characteristics. xo_core and the macro ended `SIGNOFF FAIL` in that run, only because the operating point of core_ac failed at some codes at fast_hot, which voids rneg and rneg_hot there. Those rows stand in `signoff/pending`, every other row was met, and the three planted faults (shorted LDO compensation, bits 4 and 5 swapped, inverted search) were caught. The run took about 47 minutes on eight cores. At typical the supply current was 0.696 mA, and the trim engine adds 0.072 mA when idle (clk_ref stopped, clk_xo running; the flow's power report at the typical Liberty), about 0.77 mA in all against 1.5 mA. The tables below are those of the earlier run on commit c7f1566, with the 9.25 um unit.
+
+
 All figures below come from one run of `.ci/run` in a clean clone of commit
 c7f1566 with an empty HOME, which ran `signoff run` on signoff/xo_core.toml and
 signoff/luaxo.toml. The drawn core's configuration ended `SIGNOFF PASS`: zero
