@@ -202,3 +202,20 @@ Core layout and extraction
   xo's within 20 fF. Only xi carries the 120-finger PMOS gate, whose fringe
   and overlap capacitance the model computes for the merged instance as it
   does for the schematic's. rneg moved by under 0.1%.
+- Two KLayout runs of the kit's PCells at once collided on a file that the
+  PCell library writes in /tmp, and the second run drew no cells. The layout
+  is drawn by one run at a time.
+- On the core redrawn with the 9.65 um unit, core_ac's operating point failed
+  at some codes at fast_hot (gmin and source stepping, then the transient
+  operating point, at the bandgap's npn13G2 under self-heating at 105 C), in
+  ``.ci/run`` on commit 5eda1de. The same deck run by hand on the same
+  netlist converged to 267.4 Ohm. Not fixed yet.
+- The drawn core's xi to xo capacitance falls with the code, from 0.85 pF at
+  code 0 to about 0.33 pF at code 63, because the off plates of the two arrays
+  couple through the alternate rows. The model takes its own mean step across
+  the pins from codes 0 and 63.
+- The first trim bench spent most of its time in per-cycle monitors and
+  waits. One process on a vector of the slow outputs cut a case from 30 to
+  16 s. The engine's first time-out was checked only while the returned gate
+  was low, so a clk_xo that stopped with the gate open would have hung it.
+  The time-out now has priority.
