@@ -24,6 +24,12 @@ cpackage xi xo 0.2p
 cpin_xi xi 0 1p
 cpin_xo xo 0 1p
 
+* OPERATING POINT AID
+* At fast_hot the operating point recomputed for some codes failed at the bandgap's
+* npn13G2 under self-heating. A 1 TOhm shunt on every node lets it converge and moves
+* rneg by 0.003 Ohm.
+.option rshunt=1e12
+
 * TEST CURRENT
 * The ac current enters xi and leaves xo, so v(xi) - v(xo) is the impedance that the
 * motional arm sees.

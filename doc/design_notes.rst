@@ -209,7 +209,9 @@ Core layout and extraction
   at some codes at fast_hot (gmin and source stepping, then the transient
   operating point, at the bandgap's npn13G2 under self-heating at 105 C), in
   ``.ci/run`` on commit 5eda1de. The same deck run by hand on the same
-  netlist converged to 267.4 Ohm. Not fixed yet.
+  netlist converged to 267.4 Ohm. A 1 TOhm rshunt in the rneg sweep lets
+  every code converge (267.4 Ohm with signoff sim at fast_hot), not yet
+  judged by a CI run.
 - The drawn core's xi to xo capacitance falls with the code, from 0.85 pF at
   code 0 to about 0.33 pF at code 63, because the off plates of the two arrays
   couple through the alternate rows. The model takes its own mean step across
