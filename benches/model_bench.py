@@ -13,6 +13,7 @@ REFERENCES_V = (1.2, 1.164)               # LDO reference for the static pushing
 AMPLITUDE_CODE = 42
 BLOCKS = ("bandgap", "ref_filter", "ldo", "clock_buffer", "luaxo")
 SIMULATION_TIMEOUT_S = 3600
+TRIM_JOBS = 3                             # trims side by side; the three corners share eight cores
 
 # crystal, as the model's defaults
 MOTIONAL_F = 5.0e-15
@@ -370,7 +371,7 @@ def run_trim(folder, root, parameters_path):
     if not runner.is_file():
         raise BenchError(f"{runner} is missing, so the trim was not run")
     result = subprocess.run([sys.executable, str(runner), "--params", str(parameters_path), "--out",
-                             str(Path(folder, "trim")), "--cases", "offsets", "--jobs", "1"],
+                             str(Path(folder, "trim")), "--cases", "offsets", "--jobs", str(TRIM_JOBS)],
                             cwd=root, capture_output=True, text=True)
     Path(folder, "trim.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:

@@ -2,8 +2,8 @@ Corner crossings
 ================
 
 The three sign-off corners move process, supply, temperature and the passives
-together. A part can sit at any mix of them, so we also run each block's
-shortest bench once at nine crossings of the specification's ranges. Every row
+together. A part can sit at any mix of them, so each block's
+shortest bench also runs once at nine crossings of the specification's ranges. Every row
 that these benches feed was met at every crossing, and no block was changed.
 The least margins are the core's negative resistance slow and hot, the
 bandgap's settling hot with wcs passives, and vreg under mismatch with fast

@@ -1,21 +1,22 @@
 Design notes
 ============
 
-These notes keep each failure that we met while building the first cut, with its
-cause and the fix that went in. Every figure here is from a schematic run with
-``signoff sim`` on the bench named beside it.
+These notes keep each failure met while building the first cut, with its
+cause and the fix that went in. A figure here is from ``signoff sim`` on the
+bench named beside it, on the schematic until the core was drawn and on its
+extraction after, unless another run is named.
 
 Bandgap
 -------
 
 - The first core gave a flat reference near 1.04 V, not 1.20 V. The SiGe
   junction of npn13G2 has a lower extrapolated bandgap than a silicon diode, so
-  the usual PTAT-plus-VBE sum is flat at a lower level. We added a VBE/Rc share
-  to the core current, which scales the flat output up to 1.20 V.
+  the usual PTAT-plus-VBE sum is flat at a lower level. A VBE/Rc share
+  was added to the core current, which scales the flat output up to 1.20 V.
 - Output noise was about 180 nV/rtHz at 100 kHz (bg_noise), far above what the
   filter and the LDO could absorb. The mirror and the core devices were small.
-  We made the mirror devices long and wide and raised the core current, which
-  brought it to about 51 nV/rtHz before the noise capacitor.
+  The mirror devices were made long and wide and the core current raised,
+  which brought it to about 51 nV/rtHz before the noise capacitor.
 - The self-biased loop stayed in its zero-current state when the cascode bias
   had no current of its own (bg_start). The start-up branch now also kicks the
   cascode bias node, and lets go once the mirror carries current.
@@ -210,8 +211,9 @@ Core layout and extraction
   operating point, at the bandgap's npn13G2 under self-heating at 105 C), in
   ``.ci/run`` on commit 5eda1de. The same deck run by hand on the same
   netlist converged to 267.4 Ohm. A 1 TOhm rshunt in the rneg sweep lets
-  every code converge (267.4 Ohm with signoff sim at fast_hot), not yet
-  judged by a CI run.
+  every code converge (267.4 Ohm with signoff sim at fast_hot), and moves
+  rneg by 0.003 Ohm. ``.ci/run`` on commit 64dccfb judged rneg and rneg_hot
+  met at fast_hot with it.
 - The drawn core's xi to xo capacitance falls with the code, from 0.85 pF at
   code 0 to about 0.33 pF at code 63, because the off plates of the two arrays
   couple through the alternate rows. The model takes its own mean step across

@@ -39,8 +39,9 @@ First review
      - The gm floor is 9 mS at slow_cold, C0 is budgeted at 2.5 pF including
        the core's own xi-to-xo capacitance, switch loss is held to 4 Ohm a
        side, and no header is used.
-     - rneg at every corner on the schematic. The extracted core is later
-       work (core layout, listed as pending).
+     - rneg at every corner, on the schematic first and then on the
+       extraction of the drawn core (.ci/run on commit c7f1566, and on
+       commit 5eda1de after the arrays were redrawn)
    * - 3
      - The filter corner reaches 17.8 kHz at fast_hot, so a noisy bandgap
        left the vreg noise sum at 29 nV/rtHz and the reference path at 35 dB
@@ -56,13 +57,16 @@ First review
      - Fails the trim procedure
      - A gate of 2^20 reference cycles, then a count at the final code and
        the next, keeping the nearer.
-     - Trim engine bench, later work (listed as pending)
+     - trim_bench and its planted offsets between codes next to 0 and 63,
+       with the residual at the fuses within 1 LSB (.ci/run on commit
+       5eda1de, 0 failures and 0 misses)
    * - 5
      - code[5:0] fell back to the fuses at trim_done, before they were read
        again, so the part stepped by about 70 ppm.
      - Breaks the trim procedure
      - The searched code stays on code[5:0] until rst_n.
-     - Trim engine bench and reset test, later work (listed as pending)
+     - trim_bench, which checks code[5:0] between trim_done and rst_n, and
+       trim_reset (.ci/run on commit 5eda1de)
    * - 6
      - The npn13G2 open-base breakdown is near 1.3 V at 105 C, so a collector
        held near the 1.5 V that the row allows runs away hot.
@@ -83,13 +87,17 @@ First review
      - CI time
      - xo_run is cut to 8 us and the phase-noise estimate to .noise and two
        short transients.
-     - CI wall time, recorded in the README at each landing
+     - CI wall time, recorded in the README at each landing. The model and
+       trim benches added later brought it to about 61 minutes on eight
+       cores (.ci/run on commit 64dccfb)
    * - 9
      - Arrays, filter and vreg decoupling need 0.111 mm2 of MIM, above the
        macro's area budget.
      - Area
      - The vreg decoupling is lv MOS capacitance under the MIM.
-     - Core area from the layout, later work (listed as pending)
+     - The drawn core, 49,565 um2 against the 50,000 um2 goal with the MIM
+       arrays over the switches (xo_core's configuration, .ci/run on commit
+       5eda1de)
 
 Second review
 -------------
@@ -114,8 +122,9 @@ gave four more cases. Each was run where the part exists.
      - The trim engine must pulse fuse_prog only when the chosen count is
        within one LSB of target, must time out on a stopped clk_xo, and must
        report the failure.
-     - Not built yet. The rule and the case stand in the trim engine's
-       pending row.
+     - trim_bench plants an open crystal, a wrong target_count and crystals
+       beyond both ends, and checks that fuse_prog stays low and trim_fail
+       (with trim_range at the ends) is set (.ci/run on commit 5eda1de)
    * - 2
      - A 1 us ramp can start the self-biased loop through gate capacitance
        alone, so a weak start-up branch passes bg_start and fails on a board
@@ -153,7 +162,7 @@ it. The parts of the plan still to be built (settled amplitude, trim engine,
 model, core layout, faults, crossings) then went to a reviewer who had the
 requirements and the plan only. A1 to A4 bear on the circuit and the core
 layout. A5 to A7 bear on the model, the trim engine and the phase-noise
-estimate, which are not built yet.
+estimate, built later.
 
 .. list-table::
    :header-rows: 1
@@ -216,7 +225,9 @@ estimate, which are not built yet.
      - High for the model_agreement row
      - The model takes only C(0), the mean LSB and the xi to xo
        capacitance at each pin, and bit k is exactly 2^k LSB.
-     - model_agreement and its planted fault, not built yet (pending)
+     - model_agreement, 0.52, 0.48 and 0.57% at tt, slow_cold and
+       fast_hot, and its planted fault (bits 4 and 5 swapped in schematic
+       and layout alike) caught (.ci/run on commit 5eda1de)
    * - A6
      - The trim was judged at the searched code and never at the fuses, so
        reversed fuse bits or a reset inside the fuse_prog pulse leave a part
@@ -225,7 +236,9 @@ estimate, which are not built yet.
      - The procedure resets after trim_done and measures again at
        fuse_code. The bench models a fuse array and plants a reset inside
        the pulse, which must be rejected.
-     - trim_bench, not built yet (pending)
+     - trim_bench, with its fuse array, the reset after trim_done and a
+       reset inside the fuse_prog pulse rejected by the measurement after
+       reset (.ci/run on commit 5eda1de, 0 failures and 0 misses)
    * - A7
      - Pushing from two 3 us transients is below the integrator's step
        error, and dividing a pushing by the 100 kHz offset understates phase
@@ -233,4 +246,6 @@ estimate, which are not built yet.
      - Medium, the only figure behind the noise-filtered supply
      - dphi/dV from one transient with a 100 mV supply step, and
        S_phi = (dphi/dV x v_n)^2, labelled an estimate.
-     - pn_supply (stretch row supply_phase_noise), not built yet (pending)
+     - pn_supply (stretch row supply_phase_noise), -170.0, -169.2 and
+       -167.7 dBc/Hz at tt, slow_cold and fast_hot, labelled an estimate
+       (.ci/run on commit 5eda1de)

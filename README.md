@@ -13,7 +13,9 @@ ac-coupled from xi and biased from the bandgap, so its current follows the
 reference at every corner. Two 6-bit binary-weighted cap_cmim arrays span
 12 to 20 pF a side, and a self-biased slicer on vddd squares xi into clk_out.
 The amplifier and both arrays are drawn as one common-centroid core, and every
-bench of the macro simulates its extraction.
+bench of the macro simulates its extraction. A trim engine on the digital
+supply sets the load code against a tester reference and programs it into
+fuses, and a real-number model stands in for the macro in digital benches.
 
 ## Bench crystal
 
@@ -60,6 +62,8 @@ built.
 | xo_core | spice/xo_core.spice, layout/xo_core.py | Amplifier, both arrays and the plate-bias divider, drawn |
 | clock_buffer | spice/clock_buffer.spice | Ac-coupled self-biased slicer, enable gate and output driver |
 | luaxo | spice/luaxo.spice | Top level |
+| trim_engine | rtl/trim_engine.sv, flow/ | Frequency-count trim of the load code with fuse programming, on vddd, a separate digital block |
+| luaxo_model | model/luaxo_model.sv | Real-number model: clk_xo against code and supply |
 
 ## Ports
 
@@ -79,13 +83,13 @@ built.
 
 layout/xo_core.py draws xo_core from the kit's PCells into
 build/gds/xo_core.gds (`make layout`), and `make extract` takes Magic's
-extraction of it, capacitance only. The core measures 349.9 by 134.8 um
-(47,167 um2).
+extraction of it, capacitance only. The core measures 357.1 by 138.8 um
+(49,565 um2).
 
-- The 126 array units sit in a grid of 16 columns by 8 rows on an 11.05 um
-  pitch, inside a ring of 52 dummy units with both plates on vss. The rows run
-  xi, xo, xi, xo, xo, xi, xo, xi from the bottom, so the point reflection about
-  the grid centre maps each array onto itself and both share one centroid.
+- The 126 array units, 9.65 um cap_cmim squares, sit in a grid of 16
+  columns by 8 rows on an 11.45 um pitch, inside a ring of 52 dummy units
+  with both plates on vss. The rows run xi, xo, xi, xo, xo, xi, xo, xi from
+  the bottom, so the point reflection about the grid centre maps each array onto itself and both share one centroid.
 - Bits 5, 4 and 3 take whole columns (8, 4 and 2 per array) in pairs placed
   symmetrically about the axis. Bits 2, 1 and 0 share the two centre columns,
   with bit 0 and the grounded unit opposite it on the sites nearest the centre.
@@ -112,48 +116,128 @@ and 271.8 Ohm at tt, slow_cold and fast_hot, against 245.4, 217.3 and 272.1
 Ohm from Magic's netlist as written (`signoff sim signoff/xo_core.toml
 core_ac`, commits da2de9f and 4fee7aa).
 
+## Trim engine
+
+rtl/trim_engine.sv is a synthesisable SystemVerilog block on vddd that sets
+the load code against a tester reference and programs it into fuses. It
+counts clk_xo over a gate of 2^20 clk_ref cycles, waits 2^14 cycles after each
+code change, searches the code MSB first (keeping a bit while the count is
+above target), then counts at the final code and the next and keeps the
+nearer. The gate crosses into the clk_xo domain through two flops, and the
+count is read only after the closed gate has come back. It pulses fuse_prog
+only when the chosen count lies within one step of target_count; otherwise it
+sets trim_fail (and trim_range at a range end), leaves the fuse pins at rest
+and ends with trim_done. Every wait on clk_xo times out after 2^21 clk_ref
+cycles. The searched code stays on code[5:0] until rst_n. The datasheet gives
+the ports and the production trim procedure.
+
+- trim_bench (tb/trim_tb.sv, benches/trim_run.py) runs the engine around the
+  model in Verilator with a fuse array that latches fuse_data on fuse_prog.
+  It plants 24 crystal offsets across the pulling range, from 0.2 LSB below
+  code 0 to 0.2 LSB above code 63 and between codes next to both ends, and
+  the cases of an open crystal, a wrong target_count, crystals beyond both
+  ends, trim_start while busy, a reset mid-search, a reset inside the
+  fuse_prog pulse (which the measurement after reset must reject) and a
+  drifting crystal. It prints failures (broken checks) and misses (offsets
+  that end outside 1 LSB at the fuses).
+- trim_reset (tb/trim_reset_tb.sv) runs the engine in Icarus after reset and
+  counts outputs that are X or Z at any sampled time.
+- trim_flow takes the engine from the RTL through the kit's stock OpenROAD
+  flow (flow/, ihp-sg13g2, clk_ref at 100 ns and clk_xo at 25 ns, slow and
+  fast Liberty, 5% on-chip derate) into a 251 um square die of about 2,800
+  cells, and prints routing and DRC violations, the worst slack at each
+  corner and the derate read back from the timing report.
+
+## Model
+
+model/luaxo_model.sv is a real-number model of the oscillator for the SerDes
+PLL's and the trim engine's benches. It places each clk_xo edge from
+accumulated real time at the frequency of the crystal equation,
+fs (1 + Cm / (2 (C0 + CL))), with CL the series pair of the pin loads plus
+the core's own xi to xo capacitance. Each pin's load is C(0) plus code times
+the mean LSB, (C(63) - C(0)) / 63, so bit k is exactly 2^k LSB and a broken
+weighting in the circuit shows against the model. The settled amplitude
+moves the frequency by -17.7 ppm against the .ac load, and static pushing
+comes from .ac at two vreg values. The model bench (`model`) takes these
+parameters from .ac of the extracted core at its corner, compares the model's
+load with the .ac of all 64 codes, and runs the trim engine on the model over
+the planted offsets.
+
+## Supply phase noise
+
+pn_supply is an estimate, because ngspice has no periodic noise analysis. It
+multiplies the vreg noise at 100 kHz, from .noise of the supply chain, by
+dphi/dV, the change of xo's phase against the motional current across a
+100 mV step of the core's rail in one transient: S_phi = (dphi/dV x v_n)^2
+and L = S_phi / 2.
+
 ## Results
 
-The latest run is `.ci/run` in a clean clone of commit 5eda1de, after the arrays were redrawn with a 9.65 um unit and the model, trim engine, flow and phase-noise estimate were added. Its figures are in doc/datasheet.md, section Electrical characteristics. xo_core and the macro ended `SIGNOFF FAIL` in that run, only because the operating point of core_ac failed at some codes at fast_hot, which voids rneg and rneg_hot there. Those rows stand in `signoff/pending`, every other row was met, and the three planted faults (shorted LDO compensation, bits 4 and 5 swapped, inverted search) were caught. The run took about 47 minutes on eight cores. At typical the supply current was 0.696 mA, and the trim engine adds 0.072 mA when idle (clk_ref stopped, clk_xo running; the flow's power report at the typical Liberty), about 0.77 mA in all against 1.5 mA. The tables below are those of the earlier run on commit c7f1566, with the 9.25 um unit.
-
-
 All figures below come from one run of `.ci/run` in a clean clone of commit
-c7f1566 with an empty HOME, which ran `signoff run` on signoff/xo_core.toml and
-signoff/luaxo.toml. The drawn core's configuration ended `SIGNOFF PASS`: zero
-DRC errors in the kit's deck (density and antenna rules not run), an LVS match,
-47,167 um2 against the 50,000 um2 goal, the planted layout fault caught by
-LVS, and rneg on the extraction at every corner as in the table. The macro's
-configuration ended `SIGNOFF OPEN`, with every row on transistors met and the
-rows of the parts not yet built in `signoff/pending`.
+5eda1de with an empty HOME, which ran `signoff run` on signoff/xo_core.toml and
+signoff/luaxo.toml, except rneg and rneg_hot at fast_hot (see below). That run
+drew the arrays with the 9.65 um unit and had every part of the specification
+built: the model, the trim engine, its flow and the phase-noise estimate.
+
+- xo_core's configuration: zero DRC errors in the kit's deck (density and
+  antenna rules not run), an LVS match, 49,565 um2 against the 50,000 um2
+  goal, the planted layout fault caught by LVS, and rneg on the extraction.
+- The macro's configuration: every row met except rneg and rneg_hot at
+  fast_hot, where the operating point that ngspice recomputes for the .ac
+  failed at some codes and signoff voided both rows. A 1 TOhm shunt from
+  every node to ground in the core's .ac bench (`.option rshunt` in
+  benches/rneg_sweep.inc, commit 64dccfb) let every code converge, and `signoff sim
+  signoff/luaxo.toml core_ac --corner fast_hot` on that commit gave 267.4 Ohm
+  for both rows, the same as the converged codes of the voided run. `.ci/run`
+  on commit 64dccfb judged both rows met at every corner; its only failure was
+  that the pending list still held them.
+- The three planted faults of the macro were caught: the shorted LDO
+  compensation (ldo_phase_margin), code bits 4 and 5 swapped in schematic and
+  layout alike (model_agreement), and the inverted search (trim_bench).
+- `.ci/run` on commit 64dccfb took 3649 s (61 minutes) on eight cores,
+  against an aim of 30 minutes. The model bench ran its trims one at a time
+  then; it now runs three side by side, and trim_bench four.
 
 "core extracted" marks the benches that simulate the drawn core from its
 extraction (Magic, capacitance only, fingers merged), with the other blocks as
-schematics. "schematic" marks those that do not contain the core. Rows marked
-"project" are the project's own, from the plan's budgets and its reviews.
-array_dnl takes the worst of 20 fixed-seed mismatch samples at typical,
-array_dnl_corners runs nominal devices, and vreg_mismatch runs 20 samples at
-every corner. The idd_total figure is the current of the bandgap, filter, LDO,
-core and clock buffer, without the trim engine. The specification holds it at
-typical only, and the other corners are printed for information.
+schematics. "schematic" marks those that do not contain the core, "model" the
+real-number model with its parameters from the same corner's .ac of the
+extracted core, and "logic" and "flow" the trim engine in Verilator or Icarus
+and through the kit's stock OpenROAD flow. Rows marked "project" are the
+project's own, from the plan's budgets and its reviews. array_dnl takes the
+worst of 20 fixed-seed mismatch samples at typical, array_dnl_corners runs
+nominal devices, and vreg_mismatch runs 20 samples at every corner. The
+idd_total figure is the current of the bandgap, filter, LDO, core and clock
+buffer, at typical as the specification holds it.
 
 | Row | Limit | tt | slow_cold | fast_hot | Unit | Netlist |
 |---|---|---|---|---|---|---|
 | main_typical (sustain_ratio) | at least 1 | 1.025 |  |  |  | core extracted |
-| main_corners (sustain_ratio) | at least 1 | 1.025 | 1.030 | 1.017 |  | core extracted |
-| rneg, worst of 64 codes | at least 150 | 245.2 | 217.1 | 271.8 | Ohm | core extracted |
-| idd_total, trim engine not in the circuit yet | at most 1.5 at tt | 0.691 | 0.702 | 0.720 | mA | core extracted |
+| main_corners (sustain_ratio) | at least 1 | 1.025 | 1.030 | 1.018 |  | core extracted |
+| rneg, worst of 64 codes | at least 150 | 240.7 | 212.6 | 267.4 | Ohm | core extracted |
+| idd_total | at most 1.5 at tt | 0.696 |  |  | mA | core extracted |
 | bandgap_startup | at most 20 | 14.91 | 14.21 | 15.06 | us | schematic |
 | bandgap_vce | at most 1.5 | 0.741 | 0.820 | 0.640 | V | schematic |
-| ldo_phase_margin, no load | at least 50 | 63.2 | 70.0 | 62.2 | deg | core extracted |
-| ldo_phase_margin, 1 mA | at least 50 | 112.9 | 116.7 | 106.4 | deg | core extracted |
+| ldo_phase_margin, no load | at least 50 | 63.1 | 70.0 | 62.2 | deg | core extracted |
+| ldo_phase_margin, 1 mA | at least 50 | 112.9 | 116.7 | 106.3 | deg | core extracted |
 | ldo_settle | at most 200 | 76.5 | 120.2 | 44.8 | us | core extracted |
 | ldo_peak | at most 1.32 | 1.200 | 1.199 | 1.197 | V | core extracted |
 | ldo_noise | at most 30 | 16.9 | 13.6 | 22.4 | nV/rtHz | core extracted |
 | ldo_psrr | at least 30 | 72.7 | 66.0 | 73.3 | dB | core extracted |
-| array_dnl, worst of 20 samples | at most 0.5 | 0.146 |  |  | LSB | core extracted |
-| array_dnl_corners (project) | at most 0.5 | 0.139 | 0.118 | 0.183 | LSB | core extracted |
-| rneg_low_vreg, vreg at 1.164 V (project) | at least 150 | 242.9 | 214.5 | 270.0 | Ohm | core extracted |
-| rneg_hot, 105 C (project) | at least 150 | 230.2 | 193.6 | 271.8 | Ohm | core extracted |
+| array_dnl, worst of 20 samples | at most 0.5 | 0.133 |  |  | LSB | core extracted |
+| model_agreement, worst code and pin | at most 2 | 0.52 | 0.48 | 0.57 | % | model against core extracted |
+| trim_residual (stretch), worst planted offset | at most 1 | 0.50 | 0.50 | 0.50 | LSB | model |
+| supply_phase_noise (stretch), estimate | at most -150 | -170.0 | -169.2 | -167.7 | dBc/Hz | core extracted |
+| trim_bench, failed checks | 0 | 0 |  |  |  | logic, around the model |
+| trim_misses (stretch), offsets outside 1 LSB | 0 | 0 |  |  |  | logic, around the model |
+| trim_reset, unknown outputs | 0 | 0 |  |  |  | logic, Icarus |
+| trim_routed, routing and DRC violations | 0 | 0 |  |  |  | flow |
+| trim_slack_slow | at least 0 | 0.382 |  |  | ns | flow, slow Liberty |
+| trim_slack_fast | at least 0 | 0.089 |  |  | ns | flow, fast Liberty |
+| trim_derate | at least 5 | 5 |  |  | % | flow |
+| array_dnl_corners (project) | at most 0.5 | 0.126 | 0.111 | 0.171 | LSB | core extracted |
+| rneg_low_vreg, vreg at 1.164 V (project) | at least 150 | 238.4 | 210.1 | 265.7 | Ohm | core extracted |
+| rneg_hot, 105 C (project) | at least 150 | 225.9 | 189.4 | 267.4 | Ohm | core extracted |
 | vreg_level (project) | 1.164 to 1.236 | 1.200 | 1.199 | 1.197 | V | core extracted |
 | vreg_mismatch, 20 samples (project) | 1.164 to 1.236 | 1.192 to 1.213 | 1.193 to 1.210 | 1.187 to 1.213 | V | core extracted |
 | bandgap_startup_hot, 105 C (project) | at most 20 | 17.01 | 18.76 | 15.06 | us | schematic |
@@ -162,29 +246,16 @@ typical only, and the other corners are printed for information.
 | buffer_duty_cycle, worst of three swings (project) | 45 to 55 | 48.5 | 49.4 | 48.1 | % | schematic |
 | buffer_swing, worst of three swings (project) | at least 95 | 100.0 | 100.0 | 100.0 | % | schematic |
 
-At typical, on the extraction, the load spans 12.40 to 19.80 pF on xi and
-12.27 to 19.71 pF on xo, each with its 1 pF pin (array_dnl). That is 7.40 and
-7.44 pF, short of the 8 pF that 12 to 20 pF needs, and stands in
-`signoff/pending`. The least margins are rneg slow and hot (193.6 Ohm against
-150) and bandgap settling slow and hot (18.76 us against 20).
+The rneg and rneg_hot figures at fast_hot are from `signoff sim` on commit
+64dccfb, as above. The trim engine, idle with clk_ref stopped and clk_xo
+running, draws 0.0715 mA more (trim_flow's power report at the typical
+Liberty, leakage 0.40 uA of it), so the macro and the engine draw about
+0.77 mA at typical against the 1.5 mA of idd_total.
 
-The same run of xo_run, at code 42 with the crystal kicked with 11.5 pC, also
-printed these figures (core extracted). The amplitude still grows slowly at
-8 us, so the swings are those of 70 to 80% of the settled charge.
-
-| Figure | tt | slow_cold | fast_hot | Unit |
-|---|---|---|---|---|
-| Frequency | 40.0093 | 40.0089 | 40.0097 | MHz |
-| clk_out duty cycle | 0.494 | 0.498 | 0.495 | |
-| Motional current amplitude, late window | 2.97 | 2.99 | 2.95 | mA |
-| xi, lowest to highest | 0.236 to 1.264 | 0.212 to 1.189 | 0.266 to 1.347 | V |
-| xo, lowest to highest | -0.022 to 1.186 | -0.019 to 1.175 | -0.028 to 1.193 | V |
-| Off plates, lowest to highest, last microsecond | 0.085 to 1.173 | 0.099 to 1.169 | 0.047 to 1.159 | V |
-
-The whole CI took 874 s on eight cores and ended with exit status 0. A
-second run in a clean clone of commit 3d745f2, which changed only documents
-and a bench comment, gave the same figures in 865 s. The
-crossings of the specification's ranges are recorded in doc/crossings.rst.
+At typical, on the extraction, the load spans 11.94 to 20.03 pF on xi and
+11.94 to 20.06 pF on xo (array_dnl, each with its 1 pF pin and the core's own
+xi to xo capacitance). The least margins are rneg slow and hot (189.4 Ohm
+against 150) and bandgap settling slow and hot (18.76 us against 20).
 
 ## Settled amplitude
 
@@ -192,24 +263,22 @@ An 8 us run gives the growth rate of the amplitude, not its settled value,
 because the crystal's amplitude time constant is about 211 us. `make
 amplitude` therefore kicks the crystal with 12 and 18 pC at each corner, reads
 the growth of each run, and interpolates the charge of zero growth in ln Q.
-Every figure below is interpolated there, at code 42, from `make amplitude
-JOBS=6` on commit 7694233 with the core extracted.
+Every figure below is interpolated there, at code 42, from `make amplitude`
+on commit 8ecca6f with the core extracted (9.65 um unit).
 
-| Corner | Settled charge (pC) | Motional current (mA) | Drive level (uW) | xi min to max (V) | xo min to max (V) | Off plates min to max (V) |
-|---|---|---|---|---|---|---|
-| tt | 15.7 | 4.00 | 240 | 0.034 to 1.463 | -0.038 to 1.209 | 0.005 to 1.301 |
-| slow_cold | 16.6 | 4.20 | 264 | 0.003 to 1.421 | -0.032 to 1.204 | 0.017 to 1.301 |
-| fast_hot | 14.4 | 3.68 | 203 | 0.074 to 1.459 | -0.043 to 1.207 | -0.013 to 1.256 |
+| Corner | Settled charge (pC) | Motional current (mA) | Drive level (uW) |
+|---|---|---|---|
+| tt | 15.75 | 4.006 | 240.7 |
+| slow_cold | 16.59 | 4.200 | 264.6 |
+| fast_hot | 14.46 | 3.689 | 204.1 |
 
-No pin or off plate goes more than 0.3 V beyond vss or vreg. The closest is xi
-at tt, 0.263 V above vreg. On the schematic of the core before it was drawn
-(commit 0c2b25f) the same run gave 14.5 to 16.7 pC, 204 to 268 uW and off
-plates from -0.086 to 1.389 V. The extracted bus capacitance divides the
-plates' swing. xi's bias comes through the 5 MOhm feedback resistor with a
-time constant of about 90 us, so within the run it stays near its
-small-signal level (0.70 to 0.75 V late in the run) while the mean of xo
-settles at 0.60 V. Centred like xo, xi would reach about 0.14 V beyond either
-rail (an estimate). xo_run kicks with 11.5 pC, 80% of the smallest settled
+No pin or off plate went more than 0.3 V beyond vss or vreg in that run; the
+largest excursion was 0.265 V, at tt. On the core drawn with the 9.25 um unit
+(commit 7694233) the same run gave 14.4 to 16.6 pC and 203 to 264 uW, with
+xi the closest to the limit, 0.263 V above vreg at tt. xi's bias comes
+through the 5 MOhm feedback resistor with a time constant of about 90 us, so
+within the run it stays near its small-signal level while the mean of xo
+settles at 0.60 V. xo_run kicks with 11.5 pC, 80% of the smallest settled
 charge.
 
 The swing is held by the rail, so the motional current grows with the load. At
@@ -218,13 +287,20 @@ near 350 uW at slow_cold (an estimate, not run).
 
 ## Use
 
-The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with the
-kit's OSDI models, KLayout with the kit's PCells (0.30.8 was used), Python 3
-with NumPy, and `signoff`, the sign-off command
-that judges every row of the specification. Only a run whose last line is
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
-stands in `signoff/pending`, which lists every row not yet met and every part
-not yet built.
+The project needs:
+
+- the IHP SG13G2 kit under `PDK_ROOT`;
+- ngspice 45 with the kit's OSDI models;
+- KLayout with the kit's PCells (0.30.8 was used);
+- Python 3 with NumPy, and matplotlib for `make plots` only;
+- Verilator (trim bench and the model's trims) and Icarus Verilog (reset test
+  and the model bench's probe);
+- Yosys, OpenROAD and the OpenROAD flow scripts at `FLOW_HOME` (trim_flow);
+- `signoff`, the sign-off command that judges every row of the
+  specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
+  `SIGNOFF OPEN` means that everything that failed stands in
+  `signoff/pending`, which lists every row not yet met and every part not
+  yet built.
 
 Two commands do all the set-up and the work:
 
@@ -236,17 +312,23 @@ make run        # the whole circuit at typical (CORNER=slow_cold or fast_hot for
 `make test` runs the unit tests, draws and extracts the core (`make layout`,
 `make extract`) and runs `signoff run` on signoff/luaxo.toml and
 signoff/xo_core.toml. One bench at one corner runs with
-`make bench BENCH=ldo_loop CORNER=fast_hot`. Two longer sweeps stay outside
-CI, and their results are recorded here and in doc/crossings.rst:
+`make bench BENCH=ldo_loop CORNER=fast_hot`. The other targets:
 
 ```
-make amplitude  # two kicks a corner that bracket the settled amplitude
-make crossings  # each block's shortest bench at the nine crossing corners
+make trim       # trim_bench around the model at its default parameters, into build/trim
+make trim-reset # the reset test in Icarus, into build/trim_reset
+make flow       # the trim engine through the OpenROAD flow, with KLayout's DRC, into build/flow
+make amplitude  # two kicks a corner that bracket the settled amplitude (outside CI)
+make model-fit  # the model's amplitude terms from xo_run at tt (outside CI)
+make crossings  # each block's shortest bench at the nine crossing corners (outside CI)
 make layout-png # doc/layout.png from the drawn core
+make plots RUN=build/signoff/luaxo  # the datasheet's curves from a finished sign-off run
 ```
 
 ## Documents
 
+- doc/datasheet.md is the engineering datasheet, with the production trim
+  procedure.
 - doc/design_review.rst keeps the findings of the plan's reviews and the run
   that covers each.
 - doc/design_notes.rst keeps each design failure met so far, with its cause

@@ -68,8 +68,8 @@ Every figure below is from `.ci/run` in a clean clone of commit 5eda1de (`signof
 
 | Parameter | Limit | tt | slow_cold | fast_hot | Unit | Netlist |
 |---|---|---|---|---|---|---|
-| Negative resistance, worst code | at least 150 | 240.7 | 212.6 | not judged (see below) | Ohm | extracted |
-| Negative resistance at 105 C, worst code | at least 150 | 225.9 | 189.4 | not judged | Ohm | extracted |
+| Negative resistance, worst code | at least 150 | 240.7 | 212.6 | 267.4 (see below) | Ohm | extracted |
+| Negative resistance at 105 C, worst code | at least 150 | 225.9 | 189.4 | 267.4 (see below) | Ohm | extracted |
 | Sustain ratio, whole circuit, code 42 | at least 1 | 1.025 | 1.030 | 1.018 | | extracted |
 | Supply current, trim engine not included | at most 1.5 at tt | 0.696 | | | mA | extracted |
 | Trim engine idle current, clk_ref stopped, clk_xo running | | 0.0715 | | | mA | Liberty power report (typ_1p20V_25C) |
@@ -87,7 +87,7 @@ Every figure below is from `.ci/run` in a clean clone of commit 5eda1de (`signof
 | Supply phase noise at 100 kHz (estimate) | at most -150 (stretch) | -170.0 | -169.2 | -167.7 | dBc/Hz | extracted |
 | clk_out duty cycle, worst of three swings | 45 to 55 | 48.5 | 49.4 | 48.1 | % | schematic |
 
-At fast_hot the operating point that ngspice recomputes for the .ac at some codes failed in that run, so signoff voided both rneg rows there. The codes that converged gave 267.4 Ohm at fast_hot, and the previous core (9.25 um unit, commit c7f1566) gave 271.8 Ohm. The rows stand open in the pending list until the operating point converges at every code.
+At fast_hot the operating point that ngspice recomputes for the .ac at some codes failed in that run, so signoff voided both rneg rows there; the codes that converged gave 267.4 Ohm. A 1 TOhm shunt from every node to ground in the .ac bench (.option rshunt) then let every code converge, and `signoff sim signoff/luaxo.toml core_ac --corner fast_hot` on commit 64dccfb gave 267.4 Ohm for both rows. `.ci/run` on commit 64dccfb judged both rows met at every corner.
 
 The trim engine through the kit's stock OpenROAD flow (trim_flow, same run) routed with no violation (density and coverage rules, which only the chip's fill can meet, are printed apart), with a worst slack of 0.382 ns at the slow corner and 0.089 ns at the fast corner under a 5% derate. Its bench around the model planted 24 crystal offsets and seven special cases, with no failure and no miss, and the reset test in Icarus found no unknown output.
 
@@ -113,7 +113,7 @@ Start-up is an estimate from the small-signal rneg and the model's settled ampli
 |---|---|---|---|
 | tt | 240.7 | 30.1 | 0.45 |
 | slow_cold | 212.6 | 34.7 | 0.52 |
-| fast_hot | 267.4 (converged codes) | 26.0 | 0.39 |
+| fast_hot | 267.4 | 26.0 | 0.39 |
 
 The last part of the growth is slower, because the rail limits the gain, and the amplitude then settles with the crystal's own time constant of 211 us. The production trim waits 2^14 reference cycles (1.6 ms) after every code change for this reason. Fast-start energy injection is later work.
 
