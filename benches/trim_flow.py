@@ -169,7 +169,9 @@ def main():
     platform = Path(os.environ["FLOW_HOME"]) / "platforms" / "ihp-sg13g2" / "lib"
     reports = work / "reports" / STAGE
     results = work / "results" / STAGE
-    cores = os.environ.get("FLOW_CORES", "2")
+    # Detailed routing takes most of the flow (7 of 11 minutes on two threads), and it
+    # runs while most corner benches of the sign-off have ended.
+    cores = os.environ.get("FLOW_CORES", "4")
     try:
         run([ROOT / "flow" / "run.sh", "finish", "drc"], folder / "flow.log",
             {"FLOW_WORK": str(work), "FLOW_CORES": cores})
