@@ -169,8 +169,8 @@ def main():
     platform = Path(os.environ["FLOW_HOME"]) / "platforms" / "ihp-sg13g2" / "lib"
     reports = work / "reports" / STAGE
     results = work / "results" / STAGE
-    # Detailed routing takes most of the flow (7 of 11 minutes on two threads), and it
-    # runs while most corner benches of the sign-off have ended.
+    # Detailed routing took 7 of the flow's 11 minutes on two threads (signoff sim
+    # trim_flow on commit c5487cf, alone on the machine).
     cores = os.environ.get("FLOW_CORES", "4")
     try:
         run([ROOT / "flow" / "run.sh", "finish", "drc"], folder / "flow.log",
