@@ -212,8 +212,13 @@ Core layout and extraction
   ``.ci/run`` on commit 5eda1de. The same deck run by hand on the same
   netlist converged to 267.4 Ohm. A 1 TOhm rshunt in the rneg sweep lets
   every code converge (267.4 Ohm with signoff sim at fast_hot), and moves
-  rneg by 0.003 Ohm. ``.ci/run`` on commit 64dccfb judged rneg and rneg_hot
-  met at fast_hot with it.
+  rneg by 0.003 Ohm. ``.ci/run`` on commits 64dccfb and 0be18a5 judged rneg
+  and rneg_hot met at fast_hot with it.
+- At tt and 105 C, every code of core_ac needs ngspice's dynamic gmin
+  stepping for its operating point (a singular matrix at the emitters of
+  the bandgap's paralleled npn13G2), so the 64 codes took 21 minutes
+  against half a minute at 27 C (``.ci/run`` on commit 0be18a5). With
+  xo_run, it sets the sign-off's wall time. Not mended yet.
 - The drawn core's xi to xo capacitance falls with the code, from 0.85 pF at
   code 0 to about 0.33 pF at code 63, because the off plates of the two arrays
   couple through the alternate rows. The model takes its own mean step across

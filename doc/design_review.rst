@@ -41,7 +41,7 @@ First review
        side, and no header is used.
      - rneg at every corner, on the schematic first and then on the
        extraction of the drawn core (.ci/run on commit c7f1566, and on
-       commit 5eda1de after the arrays were redrawn)
+       commit 0be18a5 after the arrays were redrawn)
    * - 3
      - The filter corner reaches 17.8 kHz at fast_hot, so a noisy bandgap
        left the vreg noise sum at 29 nV/rtHz and the reference path at 35 dB
@@ -59,14 +59,14 @@ First review
        the next, keeping the nearer.
      - trim_bench and its planted offsets between codes next to 0 and 63,
        with the residual at the fuses within 1 LSB (.ci/run on commit
-       5eda1de, 0 failures and 0 misses)
+       0be18a5, 0 failures and 0 misses)
    * - 5
      - code[5:0] fell back to the fuses at trim_done, before they were read
        again, so the part stepped by about 70 ppm.
      - Breaks the trim procedure
      - The searched code stays on code[5:0] until rst_n.
      - trim_bench, which checks code[5:0] between trim_done and rst_n, and
-       trim_reset (.ci/run on commit 5eda1de)
+       trim_reset (.ci/run on commit 0be18a5)
    * - 6
      - The npn13G2 open-base breakdown is near 1.3 V at 105 C, so a collector
        held near the 1.5 V that the row allows runs away hot.
@@ -88,8 +88,8 @@ First review
      - xo_run is cut to 8 us and the phase-noise estimate to .noise and two
        short transients.
      - CI wall time, recorded in the README at each landing. The model and
-       trim benches added later brought it to about 61 minutes on eight
-       cores (.ci/run on commit 64dccfb)
+       trim benches and the flow added later brought it to 53 minutes on
+       eight cores (.ci/run on commit 0be18a5)
    * - 9
      - Arrays, filter and vreg decoupling need 0.111 mm2 of MIM, above the
        macro's area budget.
@@ -97,7 +97,7 @@ First review
      - The vreg decoupling is lv MOS capacitance under the MIM.
      - The drawn core, 49,565 um2 against the 50,000 um2 goal with the MIM
        arrays over the switches (xo_core's configuration, .ci/run on commit
-       5eda1de)
+       0be18a5)
 
 Second review
 -------------
@@ -124,7 +124,7 @@ gave four more cases. Each was run where the part exists.
        report the failure.
      - trim_bench plants an open crystal, a wrong target_count and crystals
        beyond both ends, and checks that fuse_prog stays low and trim_fail
-       (with trim_range at the ends) is set (.ci/run on commit 5eda1de)
+       (with trim_range at the ends) is set (.ci/run on commit 0be18a5)
    * - 2
      - A 1 us ramp can start the self-biased loop through gate capacitance
        alone, so a weak start-up branch passes bg_start and fails on a board
@@ -227,7 +227,7 @@ estimate, built later.
        capacitance at each pin, and bit k is exactly 2^k LSB.
      - model_agreement, 0.52, 0.48 and 0.57% at tt, slow_cold and
        fast_hot, and its planted fault (bits 4 and 5 swapped in schematic
-       and layout alike) caught (.ci/run on commit 5eda1de)
+       and layout alike) caught (.ci/run on commit 0be18a5)
    * - A6
      - The trim was judged at the searched code and never at the fuses, so
        reversed fuse bits or a reset inside the fuse_prog pulse leave a part
@@ -238,7 +238,7 @@ estimate, built later.
        the pulse, which must be rejected.
      - trim_bench, with its fuse array, the reset after trim_done and a
        reset inside the fuse_prog pulse rejected by the measurement after
-       reset (.ci/run on commit 5eda1de, 0 failures and 0 misses)
+       reset (.ci/run on commit 0be18a5, 0 failures and 0 misses)
    * - A7
      - Pushing from two 3 us transients is below the integrator's step
        error, and dividing a pushing by the 100 kHz offset understates phase
@@ -248,4 +248,4 @@ estimate, built later.
        S_phi = (dphi/dV x v_n)^2, labelled an estimate.
      - pn_supply (stretch row supply_phase_noise), -170.0, -169.2 and
        -167.7 dBc/Hz at tt, slow_cold and fast_hot, labelled an estimate
-       (.ci/run on commit 5eda1de)
+       (.ci/run on commit 0be18a5)

@@ -144,9 +144,11 @@ the ports and the production trim procedure.
   counts outputs that are X or Z at any sampled time.
 - trim_flow takes the engine from the RTL through the kit's stock OpenROAD
   flow (flow/, ihp-sg13g2, clk_ref at 100 ns and clk_xo at 25 ns, slow and
-  fast Liberty, 5% on-chip derate) into a 251 um square die of about 2,800
-  cells, and prints routing and DRC violations, the worst slack at each
-  corner and the derate read back from the timing report.
+  fast Liberty, 5% on-chip derate) at 75% utilization, and prints routing
+  and DRC violations, the worst slack at each corner and the derate read
+  back from the timing report. The engine is a block 259.4 um square
+  (trim_flow in the run below), with 3,132 cells and 37,767 um2 of them
+  (`signoff sim signoff/luaxo.toml trim_flow` on commit c5487cf).
 
 ## Model
 
@@ -174,29 +176,27 @@ and L = S_phi / 2.
 ## Results
 
 All figures below come from one run of `.ci/run` in a clean clone of commit
-5eda1de with an empty HOME, which ran `signoff run` on signoff/xo_core.toml and
-signoff/luaxo.toml, except rneg and rneg_hot at fast_hot (see below). That run
-drew the arrays with the 9.65 um unit and had every part of the specification
-built: the model, the trim engine, its flow and the phase-noise estimate.
+0be18a5 with an empty HOME, which ran `signoff run` on signoff/luaxo.toml and
+signoff/xo_core.toml, with the arrays drawn with the 9.65 um unit and every
+part of the specification built. Both configurations ended `SIGNOFF PASS`,
+and the pending list is empty.
 
 - xo_core's configuration: zero DRC errors in the kit's deck (density and
   antenna rules not run), an LVS match, 49,565 um2 against the 50,000 um2
   goal, the planted layout fault caught by LVS, and rneg on the extraction.
-- The macro's configuration: every row met except rneg and rneg_hot at
-  fast_hot, where the operating point that ngspice recomputes for the .ac
-  failed at some codes and signoff voided both rows. A 1 TOhm shunt from
-  every node to ground in the core's .ac bench (`.option rshunt` in
-  benches/rneg_sweep.inc, commit 64dccfb) let every code converge, and `signoff sim
-  signoff/luaxo.toml core_ac --corner fast_hot` on that commit gave 267.4 Ohm
-  for both rows, the same as the converged codes of the voided run. `.ci/run`
-  on commit 64dccfb judged both rows met at every corner; its only failure was
-  that the pending list still held them.
+- The macro's configuration: every row met at every corner, the three
+  stretch rows (trim_residual, supply_phase_noise, trim_misses) included.
 - The three planted faults of the macro were caught: the shorted LDO
-  compensation (ldo_phase_margin), code bits 4 and 5 swapped in schematic and
-  layout alike (model_agreement), and the inverted search (trim_bench).
-- `.ci/run` on commit 64dccfb took 3649 s (61 minutes) on eight cores,
-  against an aim of 30 minutes. The model bench ran its trims one at a time
-  then; it now runs three side by side, and trim_bench four.
+  compensation (ldo_phase_margin, 34.8 deg at tt), code bits 4 and 5 swapped
+  in schematic and layout alike (model_agreement, 15.1 to 15.3%), and the
+  inverted search (trim_bench, 168 failed checks).
+- The whole CI took 3185 s (53 minutes) on eight cores and ended with exit
+  status 0, against an aim of 30 minutes. The macro's rows took 2552 s and
+  its faults 563 s. Two paths set the rows' time: xo_run, 17 to 19 minutes
+  at each corner from the start, and core_ac at 105 C and tt, 21 minutes,
+  because at that corner every one of the 64 codes needs ngspice's dynamic
+  gmin stepping for its operating point (0.5 minutes at 27 C). A faster
+  operating point there is the next step toward the aim.
 
 "core extracted" marks the benches that simulate the drawn core from its
 extraction (Magic, capacitance only, fingers merged), with the other blocks as
@@ -246,14 +246,13 @@ buffer, at typical as the specification holds it.
 | buffer_duty_cycle, worst of three swings (project) | 45 to 55 | 48.5 | 49.4 | 48.1 | % | schematic |
 | buffer_swing, worst of three swings (project) | at least 95 | 100.0 | 100.0 | 100.0 | % | schematic |
 
-The rneg and rneg_hot figures at fast_hot are from `signoff sim` on commit
-64dccfb, as above. The trim engine, idle with clk_ref stopped and clk_xo
-running, draws 0.0715 mA more (trim_flow's power report at the typical
-Liberty, leakage 0.40 uA of it), so the macro and the engine draw about
-0.77 mA at typical against the 1.5 mA of idd_total.
+The trim engine, idle with clk_ref stopped and clk_xo running, draws
+0.0711 mA more (trim_flow's power report at the typical Liberty, 0.42 uA of
+it leakage), so the macro and the engine draw about 0.77 mA at typical
+against the 1.5 mA of idd_total.
 
-At typical, on the extraction, the load spans 11.94 to 20.03 pF on xi and
-11.94 to 20.06 pF on xo (array_dnl, each with its 1 pF pin and the core's own
+At typical, on the extraction, the load spans 11.94 to 20.02 pF on xi and
+11.93 to 20.06 pF on xo (array_dnl, each with its 1 pF pin and the core's own
 xi to xo capacitance). The least margins are rneg slow and hot (189.4 Ohm
 against 150) and bandgap settling slow and hot (18.76 us against 20).
 

@@ -64,15 +64,15 @@ The corners of every run are tt (3.3 V, 27 C, vddd 1.2 V), slow_cold (ss, 2.97 V
 
 ## Electrical characteristics
 
-Every figure below is from `.ci/run` in a clean clone of commit 5eda1de (`signoff run` on signoff/luaxo.toml), at tt, slow_cold and fast_hot. "Extracted" is the drawn core from its extraction with the other blocks as schematics, "schematic" a bench without the core, and "model" the real-number model with its parameters from the same corner's .ac of the extracted core.
+Every figure below is from `.ci/run` in a clean clone of commit 0be18a5 (`signoff run` on signoff/luaxo.toml, which ended `SIGNOFF PASS`), at tt, slow_cold and fast_hot. "Extracted" is the drawn core from its extraction with the other blocks as schematics, "schematic" a bench without the core, and "model" the real-number model with its parameters from the same corner's .ac of the extracted core.
 
 | Parameter | Limit | tt | slow_cold | fast_hot | Unit | Netlist |
 |---|---|---|---|---|---|---|
-| Negative resistance, worst code | at least 150 | 240.7 | 212.6 | 267.4 (see below) | Ohm | extracted |
-| Negative resistance at 105 C, worst code | at least 150 | 225.9 | 189.4 | 267.4 (see below) | Ohm | extracted |
+| Negative resistance, worst code | at least 150 | 240.7 | 212.6 | 267.4 | Ohm | extracted |
+| Negative resistance at 105 C, worst code | at least 150 | 225.9 | 189.4 | 267.4 | Ohm | extracted |
 | Sustain ratio, whole circuit, code 42 | at least 1 | 1.025 | 1.030 | 1.018 | | extracted |
 | Supply current, trim engine not included | at most 1.5 at tt | 0.696 | | | mA | extracted |
-| Trim engine idle current, clk_ref stopped, clk_xo running | | 0.0715 | | | mA | Liberty power report (typ_1p20V_25C) |
+| Trim engine idle current, clk_ref stopped, clk_xo running | | 0.0711 | | | mA | Liberty power report (typ_1p20V_25C) |
 | vreg after a 1 us supply ramp | 1.164 to 1.236 | 1.200 | 1.199 | 1.197 | V | extracted |
 | vreg, 20 mismatch samples | 1.164 to 1.236 | 1.192 to 1.213 | 1.193 to 1.210 | 1.187 to 1.213 | V | extracted |
 | LDO phase margin, no load / 1 mA | at least 50 | 63.1 / 112.9 | 70.0 / 116.7 | 62.2 / 106.3 | deg | extracted |
@@ -87,9 +87,9 @@ Every figure below is from `.ci/run` in a clean clone of commit 5eda1de (`signof
 | Supply phase noise at 100 kHz (estimate) | at most -150 (stretch) | -170.0 | -169.2 | -167.7 | dBc/Hz | extracted |
 | clk_out duty cycle, worst of three swings | 45 to 55 | 48.5 | 49.4 | 48.1 | % | schematic |
 
-At fast_hot the operating point that ngspice recomputes for the .ac at some codes failed in that run, so signoff voided both rneg rows there; the codes that converged gave 267.4 Ohm. A 1 TOhm shunt from every node to ground in the .ac bench (.option rshunt) then let every code converge, and `signoff sim signoff/luaxo.toml core_ac --corner fast_hot` on commit 64dccfb gave 267.4 Ohm for both rows. `.ci/run` on commit 64dccfb judged both rows met at every corner.
+At fast_hot the operating point that ngspice recomputes for each code's .ac needs a 1 TOhm shunt from every node to ground (.option rshunt in the .ac bench), which moves rneg by 0.003 Ohm; without it some codes failed to converge (.ci/run on commit 5eda1de).
 
-The trim engine through the kit's stock OpenROAD flow (trim_flow, same run) routed with no violation (density and coverage rules, which only the chip's fill can meet, are printed apart), with a worst slack of 0.382 ns at the slow corner and 0.089 ns at the fast corner under a 5% derate. Its bench around the model planted 24 crystal offsets and seven special cases, with no failure and no miss, and the reset test in Icarus found no unknown output.
+The trim engine through the kit's stock OpenROAD flow (trim_flow, same run) routed with no violation (density and coverage rules, which only the chip's fill can meet, are printed apart), with a worst slack of 0.382 ns at the slow corner and 0.089 ns at the fast corner under a 5% derate. Its bench around the model planted 24 crystal offsets and eight special cases, with no failure and no miss, and the reset test in Icarus found no unknown output.
 
 ## Crystal requirements
 
@@ -100,7 +100,7 @@ The core was designed and signed off with the crystal below. A crystal with othe
 | Series frequency | 40 MHz, fundamental |
 | Motional capacitance Cm | 5 fF (pulling range about 100 ppm with the 12 to 20 pF loads) |
 | Shunt capacitance C0 | 2 pF, with 0.2 pF of package across the pins and 1 pF from each pin to vss |
-| ESR | at most 37 Ohm, one fifth of the least rneg at any code and corner (189.4 Ohm, slow_cold at 105 C, .ci/run on commit 5eda1de) |
+| ESR | at most 37 Ohm, one fifth of the least rneg at any code and corner (189.4 Ohm, slow_cold at 105 C, .ci/run on commit 0be18a5) |
 | Drive level rating | at least 300 uW |
 
 The core's swing is limited by the 1.2 V rail, not by its bias, so the drive level follows the load. `make amplitude` on commit 8ecca6f (core extracted) gave 204 to 265 uW at code 42 at the settled amplitude (3.69 to 4.20 mA of motional current in 30 Ohm). At code 63 the drive level is expected to be about 1.3 times as high, near 350 uW at slow_cold (an estimate, not run). A crystal rated below that should be run at a low code or wait for a drive-regulating mode, which is not built.
@@ -141,8 +141,6 @@ Made by doc/plots.py from the run folders of the same run (`make plots`).
 ![Frequency against code, model and extracted .ac](curve_frequency.png)
 
 ![Negative resistance against code](curve_rneg.png)
-
-The fast_hot curve comes from the voided run and is shown only for its shape.
 
 ![LDO loop gain and phase](curve_ldo_loop.png)
 
