@@ -215,8 +215,9 @@ Core layout and extraction
   rneg by 0.003 Ohm. ``.ci/run`` on commits 64dccfb and 0be18a5 judged rneg
   and rneg_hot met at fast_hot with it.
 - At tt and 105 C, every code of core_ac needs ngspice's dynamic gmin
-  stepping for its operating point (a singular matrix at the emitters of
-  the bandgap's paralleled npn13G2), so the 64 codes took 21 minutes
+  stepping for its operating point (at some codes ngspice also warned of a
+  singular matrix at the emitters of the bandgap's paralleled npn13G2; the
+  cause was not traced), so the 64 codes took 21 minutes
   against half a minute at 27 C (``.ci/run`` on commit 0be18a5). With
   xo_run, it sets the sign-off's wall time. Not mended yet.
 - The drawn core's xi to xo capacitance falls with the code, from 0.85 pF at
