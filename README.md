@@ -36,8 +36,8 @@ With 12 to 20 pF a side this pulls the crystal by about 100 ppm, so one LSB
 is between 1 and 2.5 ppm.
 
 The core's swing is limited by the 1.2 V rail, not by its bias, so the drive
-level follows the load. At the settled amplitude the crystal dissipates 203 to
-264 uW at code 42 (3.7 to 4.2 mA of motional current in 30 Ohm), and more at
+level follows the load. At the settled amplitude the crystal dissipates 204 to
+265 uW at code 42 (3.7 to 4.2 mA of motional current in 30 Ohm), and more at
 higher codes (see Settled amplitude). A mode that regulates the drive is not
 built.
 
