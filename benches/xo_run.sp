@@ -50,7 +50,11 @@ set wr_vecnames
 save i(v.xcrystal.vmotional) clk_out vddd xi xo xluaxo.vreg i(vvdd) i(vvddd)
 + xluaxo.xcore.xarray_in_plate0 xluaxo.xcore.xarray_in_plate2 xluaxo.xcore.xarray_in_plate4
 + xluaxo.xcore.xarray_out_plate0 xluaxo.xcore.xarray_out_plate2 xluaxo.xcore.xarray_out_plate4
-tran 25p 8u
+* Gear damps the crystal numerically once the step grows past about 1/1000 of a period,
+* which cost 1.1%/us of growth at steps up to 250 ps. The trapezoidal rule does not
+* damp it, and its growth agrees with gear at 25 ps within 0.002%/us at 1/5 of the time.
+option method=trap
+tran 250p 8u
 let motional = i(v.xcrystal.vmotional)
 let vddd_rail = v(vddd)
 let vreg_rail = v(xluaxo.vreg)

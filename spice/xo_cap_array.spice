@@ -1,5 +1,5 @@
 * LOAD ARRAY
-.subckt xo_cap_array x code0 code1 code2 code3 code4 code5 vhalf vss
+.subckt xo_cap_array x code0 code1 code2 code3 code4 code5 vhalf vss plate0 plate1 plate2 plate3 plate4 plate5
 
 * An off bit's plates float at 40 MHz and are held at vhalf through rhigh. Every bit
 * gets the same resistor, because one scaled to the bit's reactance would hang about

@@ -12,8 +12,12 @@ xinvert_p en_b en vreg vreg sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u
 xamp xi xo vreg vss en en_b ibias xo_amp
 
 * LOAD ARRAYS
-xarray_in xi code0 code1 code2 code3 code4 code5 vhalf vss xo_cap_array
-xarray_out xo code0 code1 code2 code3 code4 code5 vhalf vss xo_cap_array
+* The bottom plates are brought out under the names that the extraction gives them, so
+* a bench probes them alike on either netlist.
+xarray_in xi code0 code1 code2 code3 code4 code5 vhalf vss
++ xarray_in_plate0 xarray_in_plate1 xarray_in_plate2 xarray_in_plate3 xarray_in_plate4 xarray_in_plate5 xo_cap_array
+xarray_out xo code0 code1 code2 code3 code4 code5 vhalf vss
++ xarray_out_plate0 xarray_out_plate1 xarray_out_plate2 xarray_out_plate3 xarray_out_plate4 xarray_out_plate5 xo_cap_array
 
 * FIXED LOAD
 xfixed_in0 xi vss cap_cmim w=68u l=37.04u ; with the pin and the drawn wiring, 11.9 pF at code 0
