@@ -62,6 +62,65 @@ LDO
 - ngspice returns the noise integrals as scalars in the noise1 plot, not as
   vectors of the noise2 plot. The noise bench now reads the spectral density
   from noise1 at 100 kHz.
+- At vdd 3.63 V the weak pull-up of the start-up hold, a PMOS with its gate
+  on vss, had 3.63 V from gate to source and 3.54 to 3.57 V from drain to
+  source at every corner, above the 3.3 V rating of the hv devices. It is now
+  an rhigh resistor of about 2.2 MOhm (l = 10 um, b = 63), which conducts with
+  no bias current. A resistor alone would pull hold, and with it the
+  pull-down's gate, to the whole supply while the hold is active, so a
+  diode-connected hv NMOS of 1/4 um clamps hold near one threshold. With no
+  bias current and vdd at 3.63 V, hold sits at 0.92 V at tt and 0.94 V at
+  slow_cold and fast_hot. The LDO's own current at vdd 3.63 V, bleeder
+  included, went from 91.2 to 91.4 uA at tt and from 126.0 to 127.3 uA at
+  fast_hot.
+- In a copy of the ldo_ramp deck that also saves the hold nodes, hold reaches
+  at most 0.88 V during the 1 us ramp, the pass gate stays within 12 mV of vss
+  while hold is up, and hold falls to 73 mV at tt and 132 mV at fast_hot once
+  xhold_down mirrors ibias. ldo_ramp itself did not move (settling 76.5,
+  120.2 and 44.8 us, peak 1.200, 1.199 and 1.197 V at tt, slow_cold and
+  fast_hot).
+- The largest terminal voltages of the LDO's hv devices at vdd 3.63 V are
+  below. They come from the operating point of the vreg_op chain with the
+  core enabled and nominal models, run with ``--at vdd=3.63`` at tt and
+  slow_cold. The pass drain's junction to the substrate is judged apart.
+
+  =========  ==============================  ==================  =============
+  Corner     abs(Vgs)                        abs(Vgd)            abs(Vds)
+  =========  ==============================  ==================  =============
+  tt         1.56 V, xcascode_n_diode_lower  1.98 V, xpull_down  2.43 V, xpass
+  slow_cold  1.47 V, xcascode_n_diode_lower  2.09 V, xpull_down  2.42 V, xpass
+  fast_hot   1.72 V, xcascode_n_diode_lower  1.84 V, xpull_down  2.43 V, xpass
+  =========  ==============================  ==================  =============
+
+- Note that the rule is met at the operating point only. While the gate is
+  held, the pass device has the whole supply from drain to source, and with
+  no bias the idle mirror devices see up to 3.6 V as well. In the ramp at
+  fast_hot the pass device's drain-source voltage stays above 3.3 V (at most
+  3.62 V) from 0.9 to 4.2 us while vreg climbs, and its gate-drain voltage
+  for 0.1 us. At tt and slow_cold it stays below 3.3 V.
+- The input pair, the pass device and the folding cascode's bias diode lay
+  outside the model's fitted range. They were split as below, with the
+  junction areas and perimeters of each new finger count (the input pair's
+  source side from 34 to 30.6 um2, the pass device's from 74.8 to 71.4 um2).
+  Each split was also simulated alone. The figures are at tt unless a corner
+  is named.
+
+  =====================  ================  ===================  ===============================================
+  Device                 Before            After                What moved
+  =====================  ================  ===================  ===============================================
+  xinput_ref, xinput_fb  160/1 um, 8       16 fingers of 10 um  noise 16.86 to 16.88 nV/rtHz (22.37 to 22.39 at
+                         fingers of 20 um                       fast_hot), phase margins within 0.1 deg
+  xpass                  400/0.45 um, 20   40 fingers of 10 um  phase margin at 1 mA 112.9 to 113.2 deg (116.7 to
+                         fingers of 20 um                       117.1 at slow_cold), at no load 63.1 to 63.3 deg
+  xcascode_n_diode       1/18 um           two of 1/9 um in     cascode_n 1.575 to 1.559 V and the fold nodes
+                                           series               0.661 to 0.647 V, at vdd 3.63 V
+  =====================  ================  ===================  ===============================================
+
+  Supply rejection moved by under 0.1 dB in each case.
+- The split diode and the clamp add mismatch draws, so the fixed-seed samples
+  of vreg_op no longer fall on the same devices as before. The LDO's offset
+  over 20 samples at tt with vdd at 3.63 V went from -1.1 to 1.5 mV to -2.1
+  to 1.0 mV, within what 20 samples can resolve.
 
 Oscillator core
 ---------------

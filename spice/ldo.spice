@@ -5,14 +5,15 @@ xbias ibias ibias vss vss sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4
 xbias_p_sink bias_p ibias vss vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xbias_p_diode bias_p bias_p vdd vdd sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcascode_n_source cascode_n bias_p vdd vdd sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcascode_n_diode cascode_n cascode_n vss vss sg13_hv_nmos w=1u l=18u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long, puts the fold nodes near 0.65 V
+xcascode_n_diode_upper cascode_n cascode_n cascode_n_stack vss sg13_hv_nmos w=1u l=9u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 18 um in two, puts the fold nodes near 0.65 V
+xcascode_n_diode_lower cascode_n_stack cascode_n vss vss sg13_hv_nmos w=1u l=9u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcascode_p_sink cascode_p ibias vss vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcascode_p_diode cascode_p cascode_p vdd vdd sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; loads sit about 0.45 V below vdd
 
 * INPUT PAIR
 xtail tail bias_p vdd vdd sg13_hv_pmos w=28u l=4u ng=4 as=7.14p ad=4.76p ps=44.04u pd=29.36u ; 32 uA
-xinput_ref fold_ref vref tail tail sg13_hv_pmos w=160u l=1u ng=8 as=34p ad=27.2p ps=203.4u pd=162.7u ; near weak inversion for noise
-xinput_fb fold_fb vfb tail tail sg13_hv_pmos w=160u l=1u ng=8 as=34p ad=27.2p ps=203.4u pd=162.7u
+xinput_ref fold_ref vref tail tail sg13_hv_pmos w=160u l=1u ng=16 as=30.6p ad=27.2p ps=186.12u pd=165.44u ; near weak inversion for noise
+xinput_fb fold_fb vfb tail tail sg13_hv_pmos w=160u l=1u ng=16 as=30.6p ad=27.2p ps=186.12u pd=165.44u
 
 * FOLDED CASCODE
 xsink_ref fold_ref ibias vss vss sg13_hv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; long for low gm and noise
@@ -30,13 +31,15 @@ xcc zero vss cap_cmim w=75u l=75u ; 8.4 pF
 
 * START-UP HOLD
 * The pull-down keeps the pass gate at vss until the bandgap current flows, so a fast
-* vdd ramp cannot lift vreg above its reference.
-xhold_up hold vss vdd vdd sg13_hv_pmos w=0.5u l=40u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 1 uA, loses to xhold_down
+* vdd ramp cannot lift vreg above its reference. The diode clamps hold near one
+* threshold, because a bare pull-up would put all of vdd on the pull-down's gate.
+xhold_up vdd hold vss rhigh w=0.5u l=10u b=63 ; 2.2 MOhm, loses to xhold_down
+xhold_clamp hold hold vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xhold_down hold ibias vss vss sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpull_down gate hold vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * PASS DEVICE AND BLEEDER
-xpass vdd gate vreg vss sg13_hv_nmos w=400u l=0.45u ng=20 as=74.8p ad=68p ps=447.5u pd=406.8u ; near weak inversion at 1 mA
+xpass vdd gate vreg vss sg13_hv_nmos w=400u l=0.45u ng=40 as=71.4p ad=68p ps=434.28u pd=413.6u ; near weak inversion at 1 mA
 xbleed vreg vss vss rppd w=0.5u l=65u ; 33 kOhm, 36 uA keeps the output pole up at no load
 
 * DECOUPLING
