@@ -4,8 +4,8 @@ bg_noise: bandgap output noise and supply rejection at 100 kHz
 vsupply vdd 0 {vdd} ac 1
 xbg vdd 0 vref ibias_ldo ibias_core bandgap
 xfilter vref vfilt 0 ref_filter
-xldo ibias_ldo ibias_ldo 0 0 sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xcore ibias_core ibias_core 0 0 sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xldo ibias_ldo ibias_ldo 0 0 sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; the LDO's bias diode
+xcore ibias_core ibias_core 0 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; the core's bias diode
 
 * BIAS LINES
 xwire_bias_ldo ibias_ldo 0 cparasitic c=30f

@@ -18,9 +18,9 @@ xwire_bias_core ibias_core 0 cparasitic c=40f
 
 * BIAS LOADS
 vldo ibias_ldo ldo_diode 0
-xldo ldo_diode ldo_diode 0 0 sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xldo ldo_diode ldo_diode 0 0 sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; the LDO's bias diode
 vcore ibias_core core_diode 0
-xcore core_diode core_diode 0 0 sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcore core_diode core_diode 0 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; the core's bias diode
 
 * ZERO-STATE HOLD
 * With hold=1 the mirror gate is tied to vdd and the NMOS gate to vss until

@@ -40,6 +40,101 @@ Bandgap
 - The emitter area of npn13G2 has about 10% sigma in mismatch. The unit and
   ratioed transistors are now parallel instances of one device, so the ratio
   averages over the instances.
+- The start-up pull-up was a PMOS with its gate on vss, so at vdd 3.63 V it
+  held the whole supply from gate to source. xmp5 fed the core's lv bias diode
+  (about 0.3 V) straight from vdd and had 3.35 V from drain to source at
+  fast_hot. The benches loaded both bias lines with an hv stand-in diode, so
+  neither showed. The benches now load each line with its real next stage
+  (the LDO's hv diode, w=2u l=8u, and the core's lv diode, w=2u l=0.5u), both
+  bias outputs are cascoded from the mirror's cascode bias, and the pull-up is
+  an rhigh resistor of about 4 Mohm.
+- A bare resistor pull-up would put the whole supply on the kick gates in the
+  zero-current state. A divider of two equal rhigh resistors was tried first.
+  It stalled in the 10 ms ramp of bg_start at tt with "timestep too small" in
+  the npn13G2 model, at vdd near 1.0 V, where the kick starts the loop while
+  the transistors carry nanoamperes. A clamp of two hv diodes instead stalled
+  the same way at slow_cold near 0.77 V. The stall follows small changes of
+  the trajectory (in a scratch copy of the deck even a longer save list moved
+  it), so we treat it as a hazard of the kit's model at low current and cold,
+  not as a circuit fault. With the pull-up raised from 3.4 to 4 Mohm every
+  corner ran through.
+- With the two-diode clamp vref settled in 19.31 us at slow_cold and 105 C,
+  against 18.76 us before. The clamp held the kick gates near 1.5 V where the
+  old pull-up gave them the supply, so the kick was weaker (0.35 us), and the
+  splits below cost about 0.15 us each. A third clamp diode lets the kick
+  reach 2.49 to 2.78 V at vdd 3.63 V and brought the figure to 19.06 us. Kick
+  devices 2 um wide started faster but stalled again in the 10 ms ramp near
+  2 ms, so they were kept at 0.5 um.
+- Once cascoded, the bias outputs lost the gain that 2 to 3 V of drain-source
+  voltage had given them, and both fell from 5.01 to 4.96 uA at tt. xmp4 and
+  xmp5 were widened from 9.2 to 9.28 um, which gives 5.01 uA again.
+
+At vdd 3.63 V the largest terminal voltages of any hv device at the operating
+point, from a scratch transient of bg_start's circuit on the schematic, are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest abs(Vgs) (V)
+     - Largest abs(Vgd) (V)
+     - Largest abs(Vds) (V)
+   * - tt
+     - 1.55 (xmsd)
+     - 2.16 (xmsc)
+     - 2.61 (xmc5)
+   * - slow_cold
+     - 1.73 (xmsd)
+     - 2.23 (xmsc)
+     - 2.68 (xmc5)
+   * - fast_hot
+     - 1.56 (xmp1a)
+     - 2.06 (xmsc)
+     - 2.48 (xmc5)
+
+Every hv device now lies in the model's fitted range. Long devices became
+series stacks of two 8 um halves and wide ones got fingers of at most 10 um,
+with junction areas from the kit's formulas for the finger count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Before
+     - After
+   * - xmp1, xmp2
+     - w=16u l=16u
+     - two in series, w=16u ng=2 l=8u
+   * - xmp3
+     - w=10u l=16u
+     - two in series, w=10u l=8u
+   * - xmp4, xmp5
+     - w=9.2u l=16u
+     - two in series, w=9.28u l=8u, cascode w=11.6u ng=2 l=1u
+   * - xmpb
+     - w=2u l=16u
+     - two in series, w=2u l=8u
+   * - xmc1, xmc2
+     - w=20u l=1u
+     - w=20u ng=2 l=1u
+   * - xmn1, xmn2
+     - w=80u l=4u
+     - w=80u ng=8 l=4u
+   * - xmnd, xmnf
+     - w=40u l=2u
+     - w=40u ng=4 l=2u
+   * - noise capacitor
+     - 4 of w=90u l=44u ng=4
+     - 10 of w=160u l=9.9u ng=16, the same 15,840 um2 of gate
+
+The transistor splits and the output cascodes moved vref from 1.2000 to
+1.1967 V at tt (about 3 mV lower at every corner), the core current falling
+by about 0.9%. They moved settling from 14.91 to 15.06 us at tt, output noise
+at 100 kHz from 51.24 to 51.11 nV/rtHz at fast_hot (bg_noise) and the lowest
+supply rejection from 43.0 to 43.7 dB. The capacitor's many fingers add gate
+overlap, so its capacitance rose from 37.9 to 38.3 pF at tt (36.7 at
+slow_cold, 40.2 at fast_hot), which took noise at fast_hot to 50.74 nV/rtHz
+and added about 0.15 us of settling.
 
 LDO
 ---

@@ -1,21 +1,37 @@
 .subckt bandgap vdd vss vref ibias_ldo ibias_core
 
 * PMOS MIRROR
-xmp1 drain1 pgate vdd vdd sg13_hv_pmos w=16u l=16u as=5.44p ad=5.44p ps=32.7u pd=32.7u   ; long, for low current noise
-xmp2 drain2 pgate vdd vdd sg13_hv_pmos w=16u l=16u as=5.44p ad=5.44p ps=32.7u pd=32.7u
-xmc1 ngate cascode drain1 drain1 sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.7u pd=40.7u
-xmc2 pgate cascode drain2 drain2 sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.7u pd=40.7u
-xmp3 follow pgate vdd vdd sg13_hv_pmos w=10u l=16u as=3.4p ad=3.4p ps=20.7u pd=20.7u   ; no cascode, the follower gate needs the headroom
-xmp4 ibias_ldo pgate vdd vdd sg13_hv_pmos w=9.2u l=16u as=3.13p ad=3.13p ps=19.1u pd=19.1u   ; 5 uA at 27 C
-xmp5 ibias_core pgate vdd vdd sg13_hv_pmos w=9.2u l=16u as=3.13p ad=3.13p ps=19.1u pd=19.1u
+* Every 16 um device is a stack of two 8 um halves, which keeps it inside the
+* model's fitted length.
+xmp1a stack1 pgate vdd vdd sg13_hv_pmos w=16u l=8u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u   ; long, for low current noise
+xmp1b drain1 pgate stack1 vdd sg13_hv_pmos w=16u l=8u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xmp2a stack2 pgate vdd vdd sg13_hv_pmos w=16u l=8u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xmp2b drain2 pgate stack2 vdd sg13_hv_pmos w=16u l=8u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xmc1 ngate cascode drain1 drain1 sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xmc2 pgate cascode drain2 drain2 sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+
+* FOLLOWER SOURCE
+xmp3a stack3 pgate vdd vdd sg13_hv_pmos w=10u l=8u as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; no cascode, the follower gate needs the headroom
+xmp3b follow pgate stack3 vdd sg13_hv_pmos w=10u l=8u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* BIAS OUTPUTS
+* Both outputs are cascoded, so the low diode at each line never puts the
+* supply across one device.
+xmp4a stack4 pgate vdd vdd sg13_hv_pmos w=9.28u l=8u as=3.155p ad=3.155p ps=19.24u pd=19.24u   ; 5 uA at 27 C
+xmp4b drain4 pgate stack4 vdd sg13_hv_pmos w=9.28u l=8u as=3.155p ad=3.155p ps=19.24u pd=19.24u
+xmc4 ibias_ldo cascode drain4 drain4 sg13_hv_pmos w=11.6u l=1u ng=2 as=3.944p ad=2.204p ps=24.56u pd=12.36u   ; current density of xmc1
+xmp5a stack5 pgate vdd vdd sg13_hv_pmos w=9.28u l=8u as=3.155p ad=3.155p ps=19.24u pd=19.24u
+xmp5b drain5 pgate stack5 vdd sg13_hv_pmos w=9.28u l=8u as=3.155p ad=3.155p ps=19.24u pd=19.24u
+xmc5 ibias_core cascode drain5 drain5 sg13_hv_pmos w=11.6u l=1u ng=2 as=3.944p ad=2.204p ps=24.56u pd=12.36u
 
 * CASCODE BIAS
-xmpb cascode cascode vdd vdd sg13_hv_pmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmnb cascode ngate nc1 vss sg13_hv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.7u pd=20.7u
+xmpba stackb cascode vdd vdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpbb cascode cascode stackb vdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmnb cascode ngate nc1 vss sg13_hv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * DELTA VBE CORE
-xmn1 ngate ngate nc1 vss sg13_hv_nmos w=80u l=4u as=27.2p ad=27.2p ps=161u pd=161u   ; weak inversion for low input noise
-xmn2 pgate ngate branch vss sg13_hv_nmos w=80u l=4u as=27.2p ad=27.2p ps=161u pd=161u
+xmn1 ngate ngate nc1 vss sg13_hv_nmos w=80u l=4u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u   ; weak inversion for low input noise
+xmn2 pgate ngate branch vss sg13_hv_nmos w=80u l=4u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
 xq1_0 nc1 nc1 vss vss npn13G2 Nx=1
 xq1_1 nc1 nc1 vss vss npn13G2 Nx=1
 xr1a branch ptat vss rppd w=1u l=40u
@@ -74,7 +90,7 @@ xrc7 ctat6 ctat7 vss rppd w=0.5u l=120u
 xrc8 ctat7 vss vss rppd w=0.5u l=120u
 
 * OUTPUT BRANCH
-xmnd follow follow bandgap vss sg13_hv_nmos w=40u l=2u as=13.6p ad=13.6p ps=80.7u pd=80.7u
+xmnd follow follow bandgap vss sg13_hv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xr2a bandgap out1 vss rppd w=1u l=90.1u
 xr2b out1 out2 vss rppd w=1u l=90.1u
 xr2c out2 out3 vss rppd w=1u l=90.1u
@@ -83,19 +99,25 @@ xq3_0 nc3 nc3 vss vss npn13G2 Nx=1
 xq3_1 nc3 nc3 vss vss npn13G2 Nx=1
 
 * NOISE CAPACITOR
-* About 36 pF of accumulation-mode PMOS across R2 make a 3.3 us pole that halves
+* About 38 pF of accumulation-mode PMOS across R2 make a 3.3 us pole that halves
 * the output noise at 100 kHz. Across R2 it charges by the PTAT drop alone, and
 * it spreads less over the corners than a MIM, so vref still settles in 20 us.
-xcnoise1 nc3 bandgap nc3 nc3 sg13_hv_pmos w=90u l=44u ng=4 as=17.1p ad=17.1p ps=108u pd=108u
-xcnoise2 nc3 bandgap nc3 nc3 sg13_hv_pmos w=90u l=44u ng=4 as=17.1p ad=17.1p ps=108u pd=108u
-xcnoise3 nc3 bandgap nc3 nc3 sg13_hv_pmos w=90u l=44u ng=4 as=17.1p ad=17.1p ps=108u pd=108u
-xcnoise4 nc3 bandgap nc3 nc3 sg13_hv_pmos w=90u l=44u ng=4 as=17.1p ad=17.1p ps=108u pd=108u
+xcnoise1 nc3 bandgap nc3 nc3 sg13_hv_pmos w=160u l=9.9u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+xcnoise2 nc3 bandgap nc3 nc3 sg13_hv_pmos w=160u l=9.9u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+xcnoise3 nc3 bandgap nc3 nc3 sg13_hv_pmos w=160u l=9.9u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+xcnoise4 nc3 bandgap nc3 nc3 sg13_hv_pmos w=160u l=9.9u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+xcnoise5 nc3 bandgap nc3 nc3 sg13_hv_pmos w=160u l=9.9u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+xcnoise6 nc3 bandgap nc3 nc3 sg13_hv_pmos w=160u l=9.9u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+xcnoise7 nc3 bandgap nc3 nc3 sg13_hv_pmos w=160u l=9.9u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+xcnoise8 nc3 bandgap nc3 nc3 sg13_hv_pmos w=160u l=9.9u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+xcnoise9 nc3 bandgap nc3 nc3 sg13_hv_pmos w=160u l=9.9u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+xcnoise10 nc3 bandgap nc3 nc3 sg13_hv_pmos w=160u l=9.9u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
 
 * BUFFER
 * The filter draws up to 2 uA while it charges, so vref is driven by a follower.
 * Its load is a copy of the output branch. It then carries the current of xmnd
 * and cancels the gate-source voltage of xmnd.
-xmnf vdd follow vref vss sg13_hv_nmos w=40u l=2u as=13.6p ad=13.6p ps=80.7u pd=80.7u
+xmnf vdd follow vref vss sg13_hv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xr2e vref out4 vss rppd w=1u l=90.1u
 xr2f out4 out5 vss rppd w=1u l=90.1u
 xr2g out5 out6 vss rppd w=1u l=90.1u
@@ -104,7 +126,12 @@ xq4_0 nc4 nc4 vss vss npn13G2 Nx=1
 xq4_1 nc4 nc4 vss vss npn13G2 Nx=1
 
 * START-UP
-xmsp kick vss vdd vdd sg13_hv_pmos w=0.3u l=40u as=0.1p ad=0.1p ps=1.28u pd=1.28u   ; weak pull-up, 0.7 to 1.2 uA
+* The weak pull-up is clamped by three diodes, so that the kick gates see about
+* three thresholds in the zero-current state and never the whole supply.
+xrsu vdd kick vss rhigh w=0.5u l=20u b=59   ; 4 Mohm at tt
+xmsl1 kick kick clamp1 vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsl2 clamp1 clamp1 clamp2 vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsl3 clamp2 clamp2 vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmsd kick ngate vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmsk pgate kick vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmsc cascode kick vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; the cascode bias has no current of its own at zero state
