@@ -55,7 +55,7 @@ flow:
 # (make crossings CROSSING_BENCHES="core_ac array_dnl" reruns the core alone)
 CROSSINGS := tests/crossings/crossings.toml
 CROSSING_CORNERS := ss_cold_high,ss_hot_low,ff_hot_low,sf_cold,sf_hot,fs_cold,fs_hot,ss_bcs,ff_wcs
-CROSSING_BENCHES := bg_start ldo_loop vreg_op core_ac array_dnl buffer_check
+CROSSING_BENCHES := bg_start ldo_loop ldo_ramp vreg_op hv_stress core_ac array_dnl buffer_check
 
 crossings: extract
 	@mkdir -p build/crossings; status=0; \

@@ -30,52 +30,55 @@ xmpbb cascode cascode stackb vdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.6
 xmnb cascode ngate nc1 vss sg13_hv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * DELTA VBE CORE
+* Every npn13G2 runs without the model's self-heating (selft=0). Each carries a few
+* microamperes at under 1 V, which warms it by under 0.1 K, while the thermal node
+* stalled the operating point at 105 C and the slow ramp near zero current.
 xmn1 ngate ngate nc1 vss sg13_hv_nmos w=80u l=4u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u   ; weak inversion for low input noise
 xmn2 pgate ngate branch vss sg13_hv_nmos w=80u l=4u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
-xq1_0 nc1 nc1 vss vss npn13G2 Nx=1
-xq1_1 nc1 nc1 vss vss npn13G2 Nx=1
+xq1_0 nc1 nc1 vss vss npn13G2 Nx=1 selft=0
+xq1_1 nc1 nc1 vss vss npn13G2 Nx=1 selft=0
 xr1a branch ptat vss rppd w=1u l=40u
 xr1b ptat nc2 vss rppd w=1u l=40u
-xq2_0 nc2 nc2 vss vss npn13G2 Nx=10
-xq2_1 nc2 nc2 vss vss npn13G2 Nx=10
-xq2_2 nc2 nc2 vss vss npn13G2 Nx=10
-xq2_3 nc2 nc2 vss vss npn13G2 Nx=10
-xq2_4 nc2 nc2 vss vss npn13G2 Nx=10
-xq2_5 nc2 nc2 vss vss npn13G2 Nx=10
-xq2_6 nc2 nc2 vss vss npn13G2 Nx=10
-xq2_7 nc2 nc2 vss vss npn13G2 Nx=10
-xq2_8 nc2 nc2 vss vss npn13G2 Nx=10
-xq2_9 nc2 nc2 vss vss npn13G2 Nx=10
-xq2_10 nc2 nc2 vss vss npn13G2 Nx=10
-xq2_11 nc2 nc2 vss vss npn13G2 Nx=10
-xq2_12 nc2 nc2 vss vss npn13G2 Nx=10
-xq2_13 nc2 nc2 vss vss npn13G2 Nx=10
-xq2_14 nc2 nc2 vss vss npn13G2 Nx=10
-xq2_15 nc2 nc2 vss vss npn13G2 Nx=10
-xq2_16 nc2 nc2 vss vss npn13G2 Nx=10
-xq2_17 nc2 nc2 vss vss npn13G2 Nx=10
-xq2_18 nc2 nc2 vss vss npn13G2 Nx=10
-xq2_19 nc2 nc2 vss vss npn13G2 Nx=10
-xq2_20 nc2 nc2 vss vss npn13G2 Nx=10
-xq2_21 nc2 nc2 vss vss npn13G2 Nx=10
-xq2_22 nc2 nc2 vss vss npn13G2 Nx=10
-xq2_23 nc2 nc2 vss vss npn13G2 Nx=10
-xq2_24 nc2 nc2 vss vss npn13G2 Nx=10
-xq2_25 nc2 nc2 vss vss npn13G2 Nx=10
-xq2_26 nc2 nc2 vss vss npn13G2 Nx=10
-xq2_27 nc2 nc2 vss vss npn13G2 Nx=10
-xq2_28 nc2 nc2 vss vss npn13G2 Nx=10
-xq2_29 nc2 nc2 vss vss npn13G2 Nx=10
-xq2_30 nc2 nc2 vss vss npn13G2 Nx=10
-xq2_31 nc2 nc2 vss vss npn13G2 Nx=10
-xq2_32 nc2 nc2 vss vss npn13G2 Nx=10
-xq2_33 nc2 nc2 vss vss npn13G2 Nx=10
-xq2_34 nc2 nc2 vss vss npn13G2 Nx=10
-xq2_35 nc2 nc2 vss vss npn13G2 Nx=10
-xq2_36 nc2 nc2 vss vss npn13G2 Nx=10
-xq2_37 nc2 nc2 vss vss npn13G2 Nx=10
-xq2_38 nc2 nc2 vss vss npn13G2 Nx=10
-xq2_39 nc2 nc2 vss vss npn13G2 Nx=10
+xq2_0 nc2 nc2 vss vss npn13G2 Nx=10 selft=0
+xq2_1 nc2 nc2 vss vss npn13G2 Nx=10 selft=0
+xq2_2 nc2 nc2 vss vss npn13G2 Nx=10 selft=0
+xq2_3 nc2 nc2 vss vss npn13G2 Nx=10 selft=0
+xq2_4 nc2 nc2 vss vss npn13G2 Nx=10 selft=0
+xq2_5 nc2 nc2 vss vss npn13G2 Nx=10 selft=0
+xq2_6 nc2 nc2 vss vss npn13G2 Nx=10 selft=0
+xq2_7 nc2 nc2 vss vss npn13G2 Nx=10 selft=0
+xq2_8 nc2 nc2 vss vss npn13G2 Nx=10 selft=0
+xq2_9 nc2 nc2 vss vss npn13G2 Nx=10 selft=0
+xq2_10 nc2 nc2 vss vss npn13G2 Nx=10 selft=0
+xq2_11 nc2 nc2 vss vss npn13G2 Nx=10 selft=0
+xq2_12 nc2 nc2 vss vss npn13G2 Nx=10 selft=0
+xq2_13 nc2 nc2 vss vss npn13G2 Nx=10 selft=0
+xq2_14 nc2 nc2 vss vss npn13G2 Nx=10 selft=0
+xq2_15 nc2 nc2 vss vss npn13G2 Nx=10 selft=0
+xq2_16 nc2 nc2 vss vss npn13G2 Nx=10 selft=0
+xq2_17 nc2 nc2 vss vss npn13G2 Nx=10 selft=0
+xq2_18 nc2 nc2 vss vss npn13G2 Nx=10 selft=0
+xq2_19 nc2 nc2 vss vss npn13G2 Nx=10 selft=0
+xq2_20 nc2 nc2 vss vss npn13G2 Nx=10 selft=0
+xq2_21 nc2 nc2 vss vss npn13G2 Nx=10 selft=0
+xq2_22 nc2 nc2 vss vss npn13G2 Nx=10 selft=0
+xq2_23 nc2 nc2 vss vss npn13G2 Nx=10 selft=0
+xq2_24 nc2 nc2 vss vss npn13G2 Nx=10 selft=0
+xq2_25 nc2 nc2 vss vss npn13G2 Nx=10 selft=0
+xq2_26 nc2 nc2 vss vss npn13G2 Nx=10 selft=0
+xq2_27 nc2 nc2 vss vss npn13G2 Nx=10 selft=0
+xq2_28 nc2 nc2 vss vss npn13G2 Nx=10 selft=0
+xq2_29 nc2 nc2 vss vss npn13G2 Nx=10 selft=0
+xq2_30 nc2 nc2 vss vss npn13G2 Nx=10 selft=0
+xq2_31 nc2 nc2 vss vss npn13G2 Nx=10 selft=0
+xq2_32 nc2 nc2 vss vss npn13G2 Nx=10 selft=0
+xq2_33 nc2 nc2 vss vss npn13G2 Nx=10 selft=0
+xq2_34 nc2 nc2 vss vss npn13G2 Nx=10 selft=0
+xq2_35 nc2 nc2 vss vss npn13G2 Nx=10 selft=0
+xq2_36 nc2 nc2 vss vss npn13G2 Nx=10 selft=0
+xq2_37 nc2 nc2 vss vss npn13G2 Nx=10 selft=0
+xq2_38 nc2 nc2 vss vss npn13G2 Nx=10 selft=0
+xq2_39 nc2 nc2 vss vss npn13G2 Nx=10 selft=0
 
 * CTAT SHARE
 * The SiGe junction of npn13G2 gives a flat output near 1.04 V only. A VBE/Rc
@@ -95,23 +98,15 @@ xr2a bandgap out1 vss rppd w=1u l=90.1u
 xr2b out1 out2 vss rppd w=1u l=90.1u
 xr2c out2 out3 vss rppd w=1u l=90.1u
 xr2d out3 nc3 vss rppd w=1u l=90.1u
-xq3_0 nc3 nc3 vss vss npn13G2 Nx=1
-xq3_1 nc3 nc3 vss vss npn13G2 Nx=1
+xq3_0 nc3 nc3 vss vss npn13G2 Nx=1 selft=0
+xq3_1 nc3 nc3 vss vss npn13G2 Nx=1 selft=0
 
 * NOISE CAPACITOR
 * About 38 pF of accumulation-mode PMOS across R2 make a 3.3 us pole that halves
 * the output noise at 100 kHz. Across R2 it charges by the PTAT drop alone, and
 * it spreads less over the corners than a MIM, so vref still settles in 20 us.
-xcnoise1 nc3 bandgap nc3 nc3 sg13_hv_pmos w=160u l=9.9u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
-xcnoise2 nc3 bandgap nc3 nc3 sg13_hv_pmos w=160u l=9.9u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
-xcnoise3 nc3 bandgap nc3 nc3 sg13_hv_pmos w=160u l=9.9u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
-xcnoise4 nc3 bandgap nc3 nc3 sg13_hv_pmos w=160u l=9.9u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
-xcnoise5 nc3 bandgap nc3 nc3 sg13_hv_pmos w=160u l=9.9u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
-xcnoise6 nc3 bandgap nc3 nc3 sg13_hv_pmos w=160u l=9.9u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
-xcnoise7 nc3 bandgap nc3 nc3 sg13_hv_pmos w=160u l=9.9u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
-xcnoise8 nc3 bandgap nc3 nc3 sg13_hv_pmos w=160u l=9.9u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
-xcnoise9 nc3 bandgap nc3 nc3 sg13_hv_pmos w=160u l=9.9u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
-xcnoise10 nc3 bandgap nc3 nc3 sg13_hv_pmos w=160u l=9.9u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+xcnoise1 nc3 bandgap nc3 nc3 sg13_hv_pmos w=800u l=9.9u ng=80 as=155p ad=152p ps=851u pd=830.4u
+xcnoise2 nc3 bandgap nc3 nc3 sg13_hv_pmos w=800u l=9.9u ng=80 as=155p ad=152p ps=851u pd=830.4u
 
 * BUFFER
 * The filter draws up to 2 uA while it charges, so vref is driven by a follower.
@@ -122,8 +117,8 @@ xr2e vref out4 vss rppd w=1u l=90.1u
 xr2f out4 out5 vss rppd w=1u l=90.1u
 xr2g out5 out6 vss rppd w=1u l=90.1u
 xr2h out6 nc4 vss rppd w=1u l=90.1u
-xq4_0 nc4 nc4 vss vss npn13G2 Nx=1
-xq4_1 nc4 nc4 vss vss npn13G2 Nx=1
+xq4_0 nc4 nc4 vss vss npn13G2 Nx=1 selft=0
+xq4_1 nc4 nc4 vss vss npn13G2 Nx=1 selft=0
 
 * START-UP
 * The weak pull-up is clamped by three diodes, so that the kick gates see about
