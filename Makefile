@@ -92,7 +92,7 @@ FIT_REFERENCES ?= 1.2,1.1
 model-fit: extract
 	rm -rf build/model_fit
 	signoff sim $(CONFIG) model --corner tt --out build/model_fit/model || true
-	signoff sim $(CONFIG) xo_run --corner tt --at kick=$(FIT_KICKS) -j $(JOBS) --out build/model_fit/kicks || true
+	signoff sim $(CONFIG) xo_run --corner tt --at kick=$(FIT_KICKS) --at max_step=25p -j $(JOBS) --out build/model_fit/kicks || true
 	signoff sim tests/model_fit/model_fit.toml xo_run_vref --corner tt --at reference=$(FIT_REFERENCES) \
 		-j $(JOBS) --out build/model_fit/vref || true
 	python3 benches/model_fit.py --model build/model_fit/model/spec/model/tt --kicks build/model_fit/kicks \

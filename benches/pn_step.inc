@@ -51,7 +51,10 @@ cload clk_out 0 100f
 set wr_singlescale
 set wr_vecnames
 save i(v.xcrystal.vmotional) xo vreg
-tran 25p 2.5u
+* The trapezoidal rule at steps up to 100 ps gives dphi/dV within 0.05% of gear at 25 ps
+* in under a fifth of the time. At 250 ps its period error moved dphi/dV by 1%.
+option method=trap
+tran 100p 2.5u
 let motional = i(v.xcrystal.vmotional)
 wrdata step.txt motional xo vreg
 .endc

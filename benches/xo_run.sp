@@ -7,6 +7,8 @@ Luaxo whole circuit oscillating from its operating point
 * on commit 3fb05bc (schematic) and 14.43 pC on commit 7694233 (core extracted), so every
 * corner starts just below its settled amplitude and grows.
 .param kick=11.5p
+.param max_step=250p
+.csparam max_step={max_step}
 .param bit0={floor(code/1)-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)}
@@ -53,8 +55,10 @@ save i(v.xcrystal.vmotional) clk_out vddd xi xo xluaxo.vreg i(vvdd) i(vvddd)
 * Gear damps the crystal numerically once the step grows past about 1/1000 of a period,
 * which cost 1.1%/us of growth at steps up to 250 ps. The trapezoidal rule does not
 * damp it, and its growth agrees with gear at 25 ps within 0.002%/us at 1/5 of the time.
+* Its period error grows with the square of the step, so at 250 ps frequency_mhz reads
+* about 290 ppm low. make model-fit, which needs the frequency, runs at 25 ps.
 option method=trap
-tran 250p 8u
+tran $&max_step 8u
 let motional = i(v.xcrystal.vmotional)
 let vddd_rail = v(vddd)
 let vreg_rail = v(xluaxo.vreg)

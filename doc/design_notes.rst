@@ -125,7 +125,7 @@ with junction areas from the kit's formulas for the finger count.
      - w=40u ng=4 l=2u
    * - noise capacitor
      - 4 of w=90u l=44u ng=4
-     - 10 of w=160u l=9.9u ng=16, the same 15,840 um2 of gate
+     - 2 of w=800u l=9.9u ng=80, the same 15,840 um2 of gate
 
 The transistor splits and the output cascodes moved vref from 1.2000 to
 1.1967 V at tt (about 3 mV lower at every corner), the core current falling
@@ -134,7 +134,21 @@ at 100 kHz from 51.24 to 51.11 nV/rtHz at fast_hot (bg_noise) and the lowest
 supply rejection from 43.0 to 43.7 dB. The capacitor's many fingers add gate
 overlap, so its capacitance rose from 37.9 to 38.3 pF at tt (36.7 at
 slow_cold, 40.2 at fast_hot), which took noise at fast_hot to 50.74 nV/rtHz
-and added about 0.15 us of settling.
+and added about 0.15 us of settling. It was first drawn as ten devices of 16
+fingers and is now two of 80, the same fingers in fewer model instances,
+which left every bg_start and bg_noise figure within 0.04 us and
+0.03 nV/rtHz.
+
+- Every npn13G2 of the bandgap now runs without the model's self-heating
+  (selft=0). The kit gives each transistor a thermal node with
+  rth = 3.26 kK/W (4/Nx)^0.9, 11.4 kK/W for Nx = 1, and at a few microamperes
+  and under 1 V a transistor dissipates a few microwatts, which warms it by
+  under 0.1 K. At 105 C the model's temperature limiting received NaN in the
+  first iterations of every operating point, and each code of core_ac then
+  went through dynamic gmin stepping: three codes at tt and 105 C took 112 s
+  with self-heating and 1.9 s without, and rneg moved by 0.01 Ohm. bg_start
+  and bg_noise gave the same figures within 0.02 us and 0.03 nV/rtHz at
+  every corner and at 105 C.
 
 LDO
 ---
@@ -373,7 +387,9 @@ Core layout and extraction
   singular matrix at the emitters of the bandgap's paralleled npn13G2; the
   cause was not traced), so the 64 codes took 21 minutes
   against half a minute at 27 C (``.ci/run`` on commit 0be18a5). With
-  xo_run, it sets the sign-off's wall time. Not mended yet.
+  xo_run, it set the sign-off's wall time. The NaN came from the
+  self-heating of the bandgap's npn13G2, which is now left out (see
+  Bandgap and Simulation time).
 - The drawn core's xi to xo capacitance falls with the code, from 0.85 pF at
   code 0 to about 0.33 pF at code 63, because the off plates of the two arrays
   couple through the alternate rows. The model takes its own mean step across

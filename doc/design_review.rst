@@ -249,3 +249,176 @@ estimate, built later.
      - pn_supply (stretch row supply_phase_noise), -170.0, -169.2 and
        -167.7 dBc/Hz at tt, slow_cold and fast_hot, labelled an estimate
        (.ci/run on commit 0be18a5)
+
+Review of the signed-off macro
+------------------------------
+
+The macro that met every row of the specification (both configurations
+signed off, CI in 53 minutes on commit 0be18a5) was read again as netlists,
+layout script, RTL, benches and datasheet, by three readers side by side
+(circuits and benches, the drawn core, the trim engine and model), and runs
+were made on copies. B7, B10, B11 and B17 are repaired. The others are open
+and name the part that will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Both arrays' switch rails reach vss through one 0.3 um Metal1 spine,
+       about 49 Ohm a side. Added by hand, that resistance cost about 20 Ohm
+       of rneg at code 63 slow and cold and slow and hot, which the
+       capacitance-only extraction cannot see.
+     - High, hidden loss in a signed-off figure
+     - Strap both switch rails and the amplifier's tap rail to the ring's
+       upper metals with multi-cut stacks on both sides, and compute the
+       metal resistance from every switch source to the vss pin from the
+       drawn shapes, at most 2 Ohm.
+     - Open: the core's layout repair, with a ground-return row from the
+       GDS, and rneg on the new extraction
+   * - B2
+     - Each bit's xi and xo buses run 0.24 um apart, so bits 5, 4 and 3 add
+       about 254, 107 and 38 fF across the pins, not binary. array_dnl grounds
+       the other pin and cannot see it, and the crystal's load can be 0.3 to
+       0.5 LSB off at the 31 to 32 step (estimate).
+     - Medium, the DNL that the crystal sees is not judged
+     - Space the two pins' buses by at least 1 um with a vss line between
+       them, and judge the DNL of the series pair of the pins with their
+       mutual capacitance to 0.5 LSB.
+     - Open: the core's layout repair and a crystal-load DNL row in
+       array_dnl
+   * - B3
+     - The planted layout fault joins the plates of bits 4 and 5, so LVS
+       fails on a short. A bit 1 site swapped with a bit 2 site keeps every
+       count, passes every check and moves bit 1's centroid by 28.6 um.
+     - Medium, placement errors that keep the netlist pass
+     - Plant a unit given to the wrong bit without a short, so LVS fails on
+       the bits' sizes, and check 2^k units and point symmetry for every pin
+       and bit from the GDS, with a site swap as its planted case.
+     - Open: LVS with the new planted fault, and a placement row from the
+       GDS with its own fault
+   * - B4
+     - merge_fingers merges by nets, model and length but not finger width,
+       so a 1 um and a 3 um device in parallel become two 2 um fingers.
+       Latent in the core as drawn.
+     - Low
+     - Finger width in the key, and the per-net sums of w, as, ad, ps and pd
+       compared between Magic's netlist and the merged one.
+     - Open: ``make extract`` and a unit test with unequal widths
+   * - B5
+     - The amplifier sits at fixed coordinates that do not follow its finger
+       counts, and the 64:1 bias diode is one finger 80 um from the NMOS.
+     - Medium, mirror gradient and a fragile script
+     - Positions from the finger counts, the diode in the NMOS row between
+       dummies, xi to the PMOS gates from both ends.
+     - Open: the core's layout repair, LVS and rneg
+   * - B6
+     - The routing is not mirrored: xi's whole-column buses are 12.1 um
+       longer, and xi's LSB lies 21.0 um from the centre against 13.3 um for
+       xo's.
+     - Low
+     - Both pins' buses end on the same row, and the stubs run from the
+       axis outward for each pin.
+     - Open: the core's layout repair and array_dnl
+   * - B7
+     - At vdd 3.63 V the bandgap's start-up pull-up and the LDO's hold
+       pull-up, PMOS with their gates on vss, had 3.63 V from gate to
+       source, and xmp5 had 3.35 V from drain to source into the core's lv
+       diode. The benches loaded that line with an hv diode, so none showed
+       it.
+     - High, reliability at the top of the supply range
+     - Both pull-ups are rhigh resistors clamped by hv diodes, both bias
+       outputs of the bandgap are cascoded, and every bench loads each bias
+       line with its real next stage. hv_stress prints the largest
+       gate-source, gate-drain and drain-source voltage of any hv device at
+       vdd 3.63 V, and apart from it the largest junction reverse bias.
+     - hv_stress and hv_junction (project rows) at every corner at vdd
+       3.63 V, and bandgap_startup from 1 us and 10 ms ramps and from the
+       zero state
+   * - B8
+     - The datasheet asks for a crystal rated 300 uW, while a bracketing run
+       at code 63 gave 306 uW at slow_cold, 266 uW at tt and about 213 uW at
+       fast_hot, and the advice to run at a low code cannot be followed,
+       because the trim picks the code.
+     - High, a user's crystal overdriven
+     - ``make amplitude`` at codes 0, 42 and 63 at every corner, with the
+       crystal's rating from the worst, and a regulated drive mode that holds
+       it at 100 uW or less.
+     - Open: the regulated drive mode and ``make amplitude`` in both modes
+   * - B9
+     - pn_supply timed xo's crossings, whose clipped shape moves with the
+       rail, so dphi/dV read 0.255 rad/V where clk_out's edges move by
+       0.056 rad/V. The estimate is about 13 dB pessimistic for the clock.
+     - Medium, the supply's noise figure is for the wrong node
+     - dphi/dV from clk_out's rising edges against the motional current,
+       with a unit test in which the clipping level steps with the rail.
+     - Open: pn_supply and its test, with the phase noise of clk_out
+   * - B10
+     - Many hv devices of the bandgap and the LDO lay outside the model's
+       fitted range (L of 16 to 44 um, fingers of 20 to 80 um), so noise and
+       mismatch figures near their limits rested on unfitted scaling.
+     - Medium, figures outside the model's validity
+     - Every hv device has L of 0.45 to 10 um and fingers of at most 10 um,
+       long devices as series stacks. What each split moved is in the
+       design notes.
+     - bandgap_noise, bandgap_startup and bandgap_startup_hot,
+       vreg_mismatch and ldo_noise at every corner
+   * - B11
+     - The drawn core's crossings ran on a superseded layout, and ff_wcs and
+       ldo_ramp at ss_cold_high never ran on the signed-off circuit.
+     - Low
+     - Rerun the crossings on the current tree with ldo_ramp and hv_stress
+       among the benches, and name the commit in every table.
+     - ``make crossings`` (see the crossings record)
+   * - B12
+     - trim_bench cannot see a wrong final code: an engine that skips the
+       comparison of the last two codes ends 1.000 LSB off and passes.
+     - High, the search's main slip unseen
+     - A failure whenever the fused code is not the nearer of the last two
+       codes, and that engine planted as a fault.
+     - Open: trim_bench and its new fault
+   * - B13
+     - A second trim_start after trim_done programs the fuses again, and
+       fuses that OR turn 31 then 32 into 63, about 36 ppm off.
+     - High, a repeated tester step ruins a part
+     - With fuse_code not zero the engine sets trim_fail and gives no
+       pulse, and the datasheet says so.
+     - Open: trim_bench with a second trim
+   * - B14
+     - The procedure's acceptance "within one step" gives no number, and
+       with rst_n never asserted the code is unknown in Icarus.
+     - Medium, the procedure cannot be followed as written
+     - Acceptance windows in ppm and counts for each code from the model,
+       and rst_n low at power-up in mission mode.
+     - Open: the datasheet and trim_reset
+   * - B15
+     - No clk_ref range is given: at 5 MHz the count no longer fits 23 bits,
+       and at 20 MHz one count is 0.48 ppm, so the residual reaches 0.98 LSB.
+     - Medium
+     - The datasheet states the clk_ref range and why.
+     - Open: the datasheet
+   * - B16
+     - trim_bench accepts one cycle of fuse_data setup where the datasheet
+       promises 16, never measures the hold, and bounds the open-crystal
+       time only from above.
+     - Low
+     - Setup of exactly 16 cycles, hold of at least 16, and the open case
+       bounded from below by settle, gate and time-out.
+     - Open: trim_bench
+   * - B17
+     - CI took 53 minutes against its 30-minute aim, and on a loaded machine
+       xo_run passed its 30-minute time-out at every corner and the run
+       failed. xo_run took 17 to 19 minutes a corner and core_ac at 105 C
+       21 minutes.
+     - High, CI fails on a loaded machine, and every drawn block adds to it
+     - xo_run's maximum step had been its 25 ps print step. It now runs the
+       trapezoidal rule, which does not damp the crystal, at steps up to
+       250 ps. The bandgap's npn13G2 run without self-heating, whose NaN at
+       105 C sent every operating point through gmin stepping. Where the time
+       went is in the design notes.
+     - CI wall time and each bench's time in the README
