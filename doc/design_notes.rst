@@ -399,3 +399,49 @@ Core layout and extraction
   16 s. The engine's first time-out was checked only while the returned gate
   was low, so a clk_xo that stopped with the gate open would have hung it.
   The time-out now has priority.
+
+Simulation time
+---------------
+
+- xo_run took 17 to 19 minutes a corner on the extraction and about 22.5
+  minutes on the schematic with two runs side by side, so the extraction did
+  not set its time. The maximum step did. ``tran 25p 8u`` gives no maximum
+  step, so ngspice takes the print step, 25 ps, as the largest step: 1,000
+  steps a period, 320,000 for the run. On the extraction at tt a 0.4 us run
+  took 16,346 time points and 40 s with 25 ps, and 3,414 time points and 9 s
+  with 250 ps, where the truncation error then set the step (about 200 a
+  period). Device evaluation took 38 of the 40 s and the matrix solution
+  1.6 s, and reltol of 1e-3 instead of 1e-4 saved only 12% at 25 ps.
+- Gear integration at the longer step damps the crystal. In 2.5 us runs at
+  tt the motional current grew by 0.434%/us with gear at 25 ps and fell by
+  0.675%/us with gear at steps up to 250 ps, a numerical loss of several
+  times Rm. The trapezoidal rule does not damp a lossless resonator, and it
+  gave 0.4355, 0.4360 and 0.4362%/us at steps up to 250 ps, up to 100 ps,
+  and up to 250 ps with reltol of 1e-3. xo_run now runs trapezoidal at steps
+  up to 250 ps:
+  the three corners side by side took 3.1 minutes, with sustain_ratio of
+  1.0248, 1.0301 and 1.0176 against 1.025, 1.030 and 1.018 before
+  (``signoff sim signoff/luaxo.toml xo_run --corner tt,slow_cold,fast_hot -j 3``
+  on commit 07b5615).
+- The trapezoidal rule's period error grows with the square of the step. At
+  250 ps xo_run reads the frequency about 290 ppm low, and at 100 ps about
+  40 ppm, so ``make model-fit``, which takes the amplitude's frequency term
+  from xo_run, runs it at 25 ps (``--at max_step=25p``). pn_supply's step run
+  is trapezoidal at 100 ps, which gave dphi/dV of 0.2667 rad/V against
+  0.2666 with gear at 25 ps, in 70 s against about 400 s on a loaded machine
+  (at 250 ps it gave 0.2639).
+- With ``--schematic`` xo_run stopped at its end on the off-plate vector
+  plate_in0, because only the extraction named the net xarray_in_plate0. The
+  arrays now bring their bottom plates out as ports under the extraction's
+  names, so the bench probes them alike on either netlist.
+- The slow operating point of core_ac at tt and 105 C came from the
+  self-heating of the bandgap's npn13G2 (see Bandgap).
+- Every operating point of the whole macro still needs dynamic gmin stepping,
+  about 790 Newton iterations, because the bandgap's and the LDO's internal
+  nodes start far from their solution. Nodesets on every bandgap and LDO node
+  from the tt solution brought an array_dnl operating point to about 35
+  iterations at tt and fast_hot, but not at slow_cold, and nodesets on fewer
+  nodes did not help. itl1 of 300 or 1000, a larger gmin, noopiter and source
+  stepping first were tried, and none was faster. array_dnl, whose 20 samples
+  take 129 operating points each, therefore remains the largest part of the
+  sign-off's CPU time. Not mended.
