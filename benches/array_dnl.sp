@@ -32,11 +32,11 @@ cload clk_out 0 100f
 cpin_xi xi 0 1p
 cpin_xo xo 0 1p
 
-* TEST SOURCES
-* Each side is driven through a 1 F coupling capacitor, so the amplifier keeps its own
-* operating point and the other side is an ac ground.
-vtest_xi drive_xi 0 dc 0 ac 1
-vtest_xo drive_xo 0 dc 0 ac 0
+* TEST PORTS
+* Each side is a port of one S-parameter analysis, coupled through 1 F, so the amplifier
+* keeps its own operating point and one operating point gives both sides' admittance.
+vtest_xi drive_xi 0 dc 0 ac 1 portnum 1 z0 50
+vtest_xo drive_xo 0 dc 0 ac 1 portnum 2 z0 50
 ccouple_xi drive_xi xi 1
 ccouple_xo drive_xo xo 1
 
@@ -68,15 +68,10 @@ repeat 64
   let level = $vdigital*(b - 2*floor(b/2))
   alter vcode5 dc = $&level
 
-  alter vtest_xi acmag = 1
-  alter vtest_xo acmag = 0
-  ac lin 1 40meg 40meg
-  let c = imag(-i(vtest_xi))/$w
+  sp lin 1 40meg 40meg
+  let c = imag(y_1_1)/$w
   set c_xi = "$&c"
-  alter vtest_xi acmag = 0
-  alter vtest_xo acmag = 1
-  ac lin 1 40meg 40meg
-  let c = imag(-i(vtest_xo))/$w
+  let c = imag(y_2_2)/$w
   set c_xo = "$&c"
 
   if $code = 0

@@ -64,9 +64,15 @@ set icore = "$&icore"
 set miss_fast = "$&miss_fast"
 
 * SLOW RAMP
+* The loop snaps on from nanoamperes at vdd near 0.77 V. There ngspice stopped with a
+* time step too small at fs_cold and slow_cold, with gear and with the trapezoidal rule
+* alike, while the branch currents were judged against the default abstol of 1 pA. At
+* 100 pA it runs through, and this run judges only that vref reaches its level.
 alterparam tramp=10m
 reset
+option abstol=1e-10
 tran 1u 10.1m 0 5u
+option abstol=1e-12
 let last = length(time) - 1
 let outside = abs(v(vref) - $final) gt 0.01*$final
 * zero when vref is inside the band before the ramp ends

@@ -36,12 +36,12 @@ ren en_drive en 1k
 """ + "".join(f"vcode{bit} code{bit}_drive 0 0\nrcode{bit} code{bit}_drive code{bit} 1k\n" for bit in range(6))
 
 TEST_SOURCES = """
-* TEST SOURCES
-* Each pin is driven through a 1 F coupling capacitor, so the core keeps its own
-* operating point and the other pin is an ac ground. The crystal's pin strays are left
-* out, because the model adds its own.
-vtest_xi drive_xi 0 dc 0 ac 0
-vtest_xo drive_xo 0 dc 0 ac 0
+* TEST PORTS
+* Each pin is a port of one S-parameter analysis, coupled through 1 F, so the core keeps
+* its own operating point and one operating point gives the whole admittance matrix.
+* The crystal's pin strays are left out, because the model adds its own.
+vtest_xi drive_xi 0 dc 0 ac 1 portnum 1 z0 50
+vtest_xo drive_xo 0 dc 0 ac 1 portnum 2 z0 50
 ccouple_xi drive_xi xi 1
 ccouple_xo drive_xo xo 1
 """
@@ -54,16 +54,11 @@ MEASURE_CODE = """
 """ + "".join(f"""  let level = $vdigital*(b - 2*floor(b/2))
   alter vcode{bit} dc = $&level
   let b = floor(b/2)
-""" for bit in range(6)) + """  alter vtest_xi acmag = 1
-  alter vtest_xo acmag = 0
-  ac lin 1 40meg 40meg
-  let y11 = imag(-i(vtest_xi))/$omega
+""" for bit in range(6)) + """  sp lin 1 40meg 40meg
+  let y11 = imag(y_1_1)/$omega
+  let y22 = imag(y_2_2)/$omega
+  let y12 = imag(y_1_2)/$omega
   print y11
-  alter vtest_xi acmag = 0
-  alter vtest_xo acmag = 1
-  ac lin 1 40meg 40meg
-  let y22 = imag(-i(vtest_xo))/$omega
-  let y12 = imag(-i(vtest_xi))/$omega
   print y22 y12
 """
 
