@@ -149,6 +149,16 @@ which left every bg_start and bg_noise figure within 0.04 us and
   with self-heating and 1.9 s without, and rneg moved by 0.01 Ohm. bg_start
   and bg_noise gave the same figures within 0.02 us and 0.03 nV/rtHz at
   every corner and at 105 C.
+- With the clamped pull-up, the 10 ms ramp of bg_start stopped with a time
+  step too small at vdd near 0.77 V at the fs_cold crossing (``make
+  crossings`` on commit e305831), where the loop snaps on while the
+  transistors carry nanoamperes. The trapezoidal rule ran through fs_cold but
+  stopped the same way at slow_cold. Neither a larger gmin, a 1 TOhm rshunt
+  nor self-heating made a difference. With abstol raised from 1 pA to 100 pA
+  for that run alone, every corner and crossing starts. The run judges only
+  that vref reaches its level before the ramp ends, so the looser current
+  tolerance does not enter a figure. The fast ramp and the zero-state run
+  keep 1 pA.
 
 LDO
 ---
@@ -430,6 +440,13 @@ Simulation time
   is trapezoidal at 100 ps, which gave dphi/dV of 0.2667 rad/V against
   0.2666 with gear at 25 ps, in 70 s against about 400 s on a loaded machine
   (at 250 ps it gave 0.2639).
+- array_dnl and the model bench drove one pin at a time, so each code took
+  two .ac runs and two operating points. Both now take the whole admittance
+  matrix at 40 MHz from one S-parameter analysis with a port on each pin,
+  which is the same small-signal solution: at tt the pin capacitances agreed
+  within 0.4 fF at codes 0 to 3, and a sweep takes 65 operating points
+  instead of 129. The nominal DNL at tt moved from 0.1269 to 0.1292 LSB,
+  which was not traced further.
 - With ``--schematic`` xo_run stopped at its end on the off-plate vector
   plate_in0, because only the extraction named the net xarray_in_plate0. The
   arrays now bring their bottom plates out as ports under the extraction's
