@@ -54,9 +54,9 @@ built.
 
 | Block | File | Function |
 |---|---|---|
-| bandgap | spice/bandgap.spice | Self-biased ΔVBE cell on npn13G2 with a low-voltage cascode mirror, start-up branch and follower output, two PTAT bias currents |
+| bandgap | spice/bandgap.spice | Self-biased ΔVBE cell on npn13G2 with a low-voltage cascode mirror, clamped start-up branch and follower output, two cascoded PTAT bias currents |
 | ref_filter | spice/ref_filter.spice | rhigh and cap_cmim, 10 kHz |
-| ldo | spice/ldo.spice | Folded-cascode error amplifier, NMOS source follower, series RC compensation, vreg decoupling |
+| ldo | spice/ldo.spice | Folded-cascode error amplifier, NMOS source follower, series RC compensation, start-up hold, vreg decoupling |
 | xo_amp | spice/xo_amp.spice | Complementary Pierce inverter with feedback resistor and enable |
 | xo_cap_array | spice/xo_cap_array.spice | 6-bit binary cap_cmim load array with switches and floating off plates |
 | xo_core | spice/xo_core.spice, layout/xo_core.py | Amplifier, both arrays and the plate-bias divider, drawn |
@@ -76,6 +76,26 @@ built.
 | en | input | vddd | 1 runs the amplifier and the buffer |
 | code[5:0] | input | vddd | load code, 0 is 12 pF and 63 is 20 pF a side |
 | clk_out | output | vddd | 40 MHz square wave |
+
+## Device stress
+
+The hv devices are rated to 3.3 V between gate, source and drain, while vdd
+reaches 3.63 V. No weak pull-up is a PMOS with its gate on vss. The
+bandgap's start-up pull-up and the LDO's hold pull-up are rhigh resistors
+clamped by hv diodes, and both bias outputs of the bandgap are cascoded, so
+the core's low lv diode never puts the supply across one device. hv_stress
+takes the operating point of the whole supply chain with the core enabled at
+vdd 3.63 V and every corner, and prints the largest gate-source, gate-drain
+and drain-source voltage of any hv device (hv_stress) and, apart from it,
+the largest reverse bias of a junction to the bulk (hv_junction). The pass
+device's drain and every PMOS well sit 3.63 V above the substrate, against a
+junction breakdown of 12 V in the kit's process specification.
+
+Every hv device lies in the model's fitted range, L of 0.45 to 10 um and at
+most 10 um a finger, with longer devices drawn as series stacks of 8 or 9 um.
+The rule holds at the operating point. While the LDO holds its pass gate
+during a ramp at fast_hot, the pass device has more than 3.3 V from drain to
+source for about 3 us (design notes, section LDO).
 
 ## Core layout
 
