@@ -4,10 +4,9 @@ Corner crossings
 The three sign-off corners move process, supply, temperature and the passives
 together. A part can sit at any mix of them, so each block's
 shortest bench also runs once at nine crossings of the specification's ranges. Every row
-that these benches feed was met at every crossing, and no block was changed.
-The least margins are the core's negative resistance slow and hot, the
-bandgap's settling hot with wcs passives, and vreg under mismatch with fast
-transistors and wcs passives.
+that these benches feed was met at every crossing. The least margins are the
+core's negative resistance slow and hot, the bandgap's settling hot with wcs
+passives, and vreg under mismatch with fast transistors.
 
 Corners
 -------
@@ -89,12 +88,18 @@ crossed.
 Results
 -------
 
-Every figure below is from the schematic netlists of every block (the core is
-not drawn yet). They come from one run of ``make crossings`` on commit
-e4c35e2, which runs, for each bench,
-``signoff sim tests/crossings/crossings.toml BENCH --corner <the nine> --samples 0 -j 2``.
-It took 14 minutes on two cores. With ``--samples 0`` the mismatch rows are
-left out, so every figure is for nominal devices.
+Every figure below comes from ``make crossings JOBS=6`` on commit 3c10c9c,
+which runs, for each bench,
+``signoff sim tests/crossings/crossings.toml BENCH --corner <the nine> --samples 0 -j 6``
+and took about 8 minutes with six runs side by side. The first pass ran on the tree of
+commit e305831, whose files for every bench but bg_start and array_dnl are
+the same as those of 3c10c9c, and its bg_start stopped at fs_cold (see the
+findings). bg_start was then run again on 3c10c9c with
+``make crossings CROSSING_BENCHES=bg_start JOBS=6``, and array_dnl ran with
+the deck of 3c10c9c. With ``--samples 0`` the mismatch rows are left out, so
+every figure is for nominal devices. "core extracted" marks the benches that
+simulate the drawn core from its extraction (capacitance only, fingers
+merged), with the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -113,88 +118,160 @@ left out, so every figure is for nominal devices.
      - Netlist
    * - bandgap_startup (bg_start), us
      - at most 20
-     - 14.06
-     - 18.76
+     - 14.56
+     - 19.06
+     - 15.36
+     - 13.76
+     - 17.41
+     - 13.56
+     - 17.21
+     - 12.36
+     - 19.16
+     - schematic
+   * - bandgap_startup at 105 C (bg_start), us
+     - at most 20
+     - 18.96
+     - 19.06
+     - 15.36
+     - 17.41
+     - 17.41
+     - 17.21
+     - 17.21
      - 15.16
-     - 13.36
-     - 17.16
-     - 13.21
-     - 16.96
-     - 12.11
-     - 18.81
+     - 19.16
      - schematic
    * - bandgap_vce (bg_start), V
      - at most 1.5
-     - 0.828
-     - 0.641
-     - 0.627
-     - 0.816
-     - 0.632
-     - 0.816
+     - 0.822
      - 0.633
-     - 0.810
-     - 0.658
+     - 0.615
+     - 0.813
+     - 0.623
+     - 0.813
+     - 0.622
+     - 0.808
+     - 0.635
      - schematic
    * - ldo_phase_margin, no load (ldo_loop), deg
      - at least 50
-     - 70.1
+     - 70.3
      - 62.1
      - 62.0
-     - 65.9
+     - 66.1
      - 58.9
-     - 67.2
-     - 63.1
-     - 63.1
-     - 71.1
-     - schematic
+     - 67.4
+     - 63.0
+     - 63.4
+     - 71.0
+     - core extracted
    * - ldo_phase_margin, 1 mA (ldo_loop), deg
      - at least 50
-     - 115.8
-     - 117.0
-     - 106.5
+     - 116.2
+     - 117.1
+     - 106.7
+     - 112.7
+     - 112.1
+     - 113.3
      - 112.4
-     - 111.9
-     - 112.9
-     - 112.3
-     - 110.0
-     - 115.3
-     - schematic
+     - 110.5
+     - 115.4
+     - core extracted
+   * - ldo_settle (ldo_ramp), us
+     - at most 200
+     - 120.3
+     - 88.2
+     - 45.0
+     - 88.3
+     - 65.1
+     - 88.2
+     - 65.0
+     - 60.3
+     - 88.1
+     - core extracted
+   * - ldo_peak (ldo_ramp), V
+     - at most 1.32
+     - 1.202
+     - 1.200
+     - 1.188
+     - 1.192
+     - 1.192
+     - 1.192
+     - 1.192
+     - 1.188
+     - 1.208
+     - core extracted
    * - vreg at the operating point (vreg_op), V
      - 1.164 to 1.236
-     - 1.2055
-     - 1.2023
-     - 1.1907
-     - 1.1951
-     - 1.1949
-     - 1.1953
-     - 1.1951
-     - 1.1906
-     - 1.2107
-     - schematic
+     - 1.2024
+     - 1.1995
+     - 1.1878
+     - 1.1920
+     - 1.1921
+     - 1.1922
+     - 1.1923
+     - 1.1876
+     - 1.2076
+     - core extracted
+   * - hv_stress at vdd 3.63 V (hv_stress), V
+     - at most 3.3
+     - 2.681
+     - 2.448
+     - 2.483
+     - 2.691
+     - 2.453
+     - 2.730
+     - 2.486
+     - 2.623
+     - 2.572
+     - core extracted
+   * - hv_junction at vdd 3.63 V (hv_stress), V
+     - at most 12
+     - 3.630
+     - 3.630
+     - 3.630
+     - 3.630
+     - 3.630
+     - 3.630
+     - 3.630
+     - 3.630
+     - 3.630
+     - core extracted
    * - rneg, worst of 64 codes (core_ac), Ohm
      - at least 150
-     - 220.3
-     - 195.3
-     - 273.2
-     - 259.5
-     - 229.6
+     - 213.1
+     - 189.3
      - 263.1
-     - 234.1
-     - 292.3
-     - 207.7
-     - schematic
+     - 250.1
+     - 222.0
+     - 253.6
+     - 226.2
+     - 280.6
+     - 201.4
+     - core extracted
+   * - rneg at 105 C (core_ac), Ohm
+     - at least 150
+     - 190.2
+     - 189.3
+     - 263.1
+     - 222.0
+     - 222.0
+     - 226.2
+     - 226.2
+     - 253.3
+     - 201.4
+     - core extracted
    * - array_dnl_corners (array_dnl), LSB
      - at most 0.5
-     - 0.145
-     - 0.159
-     - 0.238
-     - 0.167
-     - 0.186
+     - 0.112
+     - 0.115
      - 0.169
-     - 0.184
-     - 0.208
-     - 0.150
-     - schematic
+     - 0.126
+     - 0.135
+     - 0.125
+     - 0.133
+     - 0.149
+     - 0.115
+     - core extracted
    * - buffer_duty_cycle, farthest from 50 of three swings (buffer_check), %
      - 45 to 55
      - 49.48
@@ -220,14 +297,17 @@ left out, so every figure is for nominal devices.
      - 100.0
      - schematic
 
-The rows rneg_hot and bandgap_startup_hot also run their benches at 105 C, so
-the same run gave the cold crossings hot as well. The worst of those is
-ss_cold_high at 105 C, with 196.2 Ohm and 18.66 us. ss_bcs at 105 C gave
-263.3 Ohm and 15.01 us.
+The rows rneg_hot and bandgap_startup_hot run their benches at 105 C too, so
+the same run gave the cold crossings hot as well (the second and the
+twelfth rows).
+
+At the code ends the load follows the MIM corner. With typical capacitors
+(the sf and fs crossings) both pins span about 11.9 to 20.0 pF, with wcs
+capacitors about 12.6 to 21.9 pF, and with bcs about 11.0 to 18.5 pF.
 
 vreg under mismatch was run at three crossings, 20 fixed-seed samples each,
-with ``signoff sim tests/crossings/crossings.toml vreg_op --corner NAME --samples 20 -j 2``
-on the same commit.
+with ``signoff sim tests/crossings/crossings.toml vreg_op --corner ff_wcs,ff_hot_low,ss_bcs --samples 20 -j 6``
+on commit 3c10c9c.
 
 .. list-table::
    :header-rows: 1
@@ -239,135 +319,64 @@ on the same commit.
      - Sigma (mV)
      - Netlist
    * - ff_wcs
-     - 1.2003
-     - 1.2269
-     - 1.2114
-     - 8.2
-     - schematic
+     - 1.1939
+     - 1.2238
+     - 1.2095
+     - 9.3
+     - core extracted
    * - ff_hot_low
-     - 1.1803
-     - 1.2067
-     - 1.1913
-     - 8.1
-     - schematic
+     - 1.1743
+     - 1.2039
+     - 1.1897
+     - 9.2
+     - core extracted
    * - ss_bcs
-     - 1.1840
-     - 1.2014
-     - 1.1915
-     - 5.0
-     - schematic
+     - 1.1793
+     - 1.1973
+     - 1.1887
+     - 5.5
+     - core extracted
 
 Every sample lies within the 1.164 to 1.236 V of the vreg_mismatch row.
-
-Drawn core
-----------
-
-The core's benches were run again on its extraction (Magic, capacitance only,
-each transistor's fingers merged into one instance) with
-``make crossings CROSSING_BENCHES="core_ac array_dnl" JOBS=3`` on commit
-da2de9f. The other blocks are schematics in these runs. Every row is met.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - rneg, Ohm (at least 150)
-     - rneg at 105 C, Ohm
-     - array_dnl, LSB (at most 0.5)
-     - xi code 0 to 63, pF
-     - xo code 0 to 63, pF
-   * - ss_cold_high
-     - 218.1
-     - 194.4
-     - 0.118
-     - 13.16 to 21.36
-     - 13.24 to 21.48
-   * - ss_hot_low
-     - 193.6
-     - 193.6
-     - 0.121
-     - 13.16 to 21.35
-     - 13.25 to 21.49
-   * - ff_hot_low
-     - 267.4
-     - 267.4
-     - 0.183
-     - 11.68 to 18.28
-     - 11.29 to 17.93
-   * - sf_cold
-     - 255.4
-     - 226.4
-     - 0.131
-     - 12.39 to 19.78
-     - 12.28 to 19.71
-   * - sf_hot
-     - 226.4
-     - 226.4
-     - 0.144
-     - 12.42 to 19.81
-     - 12.27 to 19.71
-   * - fs_cold
-     - 258.9
-     - 230.7
-     - 0.133
-     - 12.37 to 19.77
-     - 12.27 to 19.71
-   * - fs_hot
-     - 230.7
-     - 230.7
-     - 0.142
-     - 12.40 to 19.80
-     - 12.27 to 19.71
-   * - ss_bcs
-     - 285.8
-     - 257.9
-     - 0.156
-     - 11.49 to 18.09
-     - 11.28 to 17.92
-   * - ff_wcs
-     - 205.8
-     - 205.8
-     - 0.121
-     - 13.31 to 21.50
-     - 13.27 to 21.51
-
-The least negative resistance on the extraction is 193.6 Ohm at ss_hot_low,
-against 195.3 Ohm on the schematic before the core was drawn. The load at the
-code ends follows the MIM corner, from 11.3 pF with bcs capacitors to 21.5 pF
-with wcs.
 
 Findings
 --------
 
-- The core's negative resistance is least at ss_hot_low, 195.3 Ohm. That is
-  slow_cold's setting at 105 C, which rneg_hot covers at every corner. At
-  ss_cold_high it is 220.3 Ohm against 219.2 at slow_cold, so the higher vdd
-  does not reach the core through the LDO.
-- ff_wcs gives 207.7 Ohm, far below fast_hot's 277.8. The amplifier's current
-  is mirrored from the bandgap, whose bias current follows its rppd resistors.
-  With wcs resistors the core bias is 5.40 uA at ff_wcs against 6.57 uA at
-  fast_hot (bg_start), and the MIM capacitors are 22% larger than with bcs.
-- Bandgap settling is 18.81 us at ff_wcs and 18.76 us at ss_hot_low, against
-  20 us. Both are hot with wcs resistors and bipolars, and the MOS corner and
-  the supply between them move it by only 0.05 us. The margin is 1.2 us.
+- The core's negative resistance is least at ss_hot_low, 189.3 Ohm, which is
+  slow_cold's setting at 105 C and the figure of rneg_hot at slow_cold. At
+  ff_wcs it is 201.4 Ohm, because the amplifier's current is mirrored from
+  the bandgap, whose bias current follows its rppd resistors, and the MIM
+  capacitors are 22% larger than with bcs.
+- Bandgap settling is 19.16 us at ff_wcs and 19.06 us at ss_hot_low against
+  20 us, both hot with wcs resistors and bipolars. The margin is 0.84 us,
+  against 1.19 us before the bandgap's stress and fitted-range repair
+  (18.81 us at ff_wcs on commit e4c35e2). The tail after the start is the
+  noise capacitor charging across R2, about 3.5 us, and then the follower's
+  gate-source voltage moving while the reference filter charges.
+- bg_start's 10 ms ramp first stopped at fs_cold with a time step too small
+  at vdd near 0.77 V, where the loop snaps on from nanoamperes. It now runs
+  at a current tolerance of 100 pA (design notes, section Bandgap), and every
+  crossing starts from every ramp and from the zero state.
+- No hv device sees more than 2.73 V between gate, source and drain at vdd
+  3.63 V (fs_cold, the bandgap's output cascode from drain to source).
 - The LDO's least phase margin is 58.9 degrees at sf_hot with no load, 3.3
   degrees below fast_hot.
-- Without mismatch, vreg spans 1.1906 V (ss_bcs) to 1.2107 V (ff_wcs). With
-  the 8.2 mV sigma of mismatch at ff_wcs, the mean plus three sigma is
-  1.2360 V, at the upper limit. The highest of the 20 samples is 1.2269 V.
-- The clock buffer's duty cycle moves furthest at fs_hot, 47.1% from a sine of
-  0.1 V peak to peak at the source. Its output reaches both rails at every
+- Under mismatch the spread of vreg is set by the npn13G2 emitter areas,
+  which the kit draws with 10% sigma for each instance. At ff_wcs, 20
+  samples with the bipolars' mismatch alone switched off (mm_ok=0 on a copy)
+  gave 2.3 mV of sigma against 9.3 mV. The mean plus three sigma is then
+  1.2374 V at ff_wcs, and the mean less three sigma 1.1622 V at ff_hot_low,
+  each about 1.5 mV beyond the row's window, while the highest and lowest of
+  the 20 samples are 1.2238 and 1.1743 V. Before the fitted-range repair the
+  sigma at ff_wcs was 8.2 mV (commit e4c35e2).
+- The clock buffer's duty cycle moves furthest at fs_hot, 47.1% from a sine
+  of 0.1 V peak to peak at the source. Its output reaches both rails at every
   crossing.
 
 Not run
 -------
 
-- The LDO's ramp, noise and rejection benches, the bandgap's noise bench,
+- The LDO's noise and rejection benches, the bandgap's noise bench,
   core_ac_low and the whole circuit (xo_run) were not run at the crossings.
 - Mismatch was run at the crossings on vreg_op alone, at the three corners
   above.
-- The supply-chain and buffer figures above are from the schematic. The core's
-  two benches were run again on the drawn core (below). The other benches do
-  not simulate the core's layout, except vreg_op, whose figures above are from
-  the core's schematic load.
-

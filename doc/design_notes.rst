@@ -125,7 +125,8 @@ with junction areas from the kit's formulas for the finger count.
      - w=40u ng=4 l=2u
    * - noise capacitor
      - 4 of w=90u l=44u ng=4
-     - 2 of w=800u l=9.9u ng=80, the same 15,840 um2 of gate
+     - 2 of w=800u l=9.9u ng=80, the same 15,840 um2 of gate (later cut
+       by 10%, below)
 
 The transistor splits and the output cascodes moved vref from 1.2000 to
 1.1967 V at tt (about 3 mV lower at every corner), the core current falling
@@ -149,6 +150,15 @@ which left every bg_start and bg_noise figure within 0.04 us and
   with self-heating and 1.9 s without, and rneg moved by 0.01 Ohm. bg_start
   and bg_noise gave the same figures within 0.02 us and 0.03 nV/rtHz at
   every corner and at 105 C.
+- After the repair, vref settled in 19.06 us at slow_cold and 105 C and in
+  19.16 us at the ff_wcs crossing, a margin of under 1 us on the 20 us
+  limit, with the noise capacitor charging across R2 as the longest part of
+  the tail. The capacitor was cut by 10%, from 2 x 800 to 2 x 720 um of gate
+  width (about 34 pF), which gives 17.66 us at slow_cold and 105 C and
+  17.71 us at ff_wcs. The bandgap's output noise at 100 kHz rose from 50.7
+  to 54.4 nV/rtHz at fast_hot against its 60 nV/rtHz budget, and the LDO's
+  output noise from 22.35 to 22.61 nV/rtHz against 30, because the filter
+  passes only 0.175 of it.
 - With the clamped pull-up, the 10 ms ramp of bg_start stopped with a time
   step too small at vdd near 0.77 V at the fs_cold crossing (``make
   crossings`` on commit e305831), where the loop snaps on while the

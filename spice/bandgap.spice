@@ -102,11 +102,11 @@ xq3_0 nc3 nc3 vss vss npn13G2 Nx=1 selft=0
 xq3_1 nc3 nc3 vss vss npn13G2 Nx=1 selft=0
 
 * NOISE CAPACITOR
-* About 38 pF of accumulation-mode PMOS across R2 make a 3.3 us pole that halves
-* the output noise at 100 kHz. Across R2 it charges by the PTAT drop alone, and
-* it spreads less over the corners than a MIM, so vref still settles in 20 us.
-xcnoise1 nc3 bandgap nc3 nc3 sg13_hv_pmos w=800u l=9.9u ng=80 as=155p ad=152p ps=851u pd=830.4u
-xcnoise2 nc3 bandgap nc3 nc3 sg13_hv_pmos w=800u l=9.9u ng=80 as=155p ad=152p ps=851u pd=830.4u
+* About 34 pF of accumulation-mode PMOS across R2 make a 3 us pole that lowers the
+* output noise at 100 kHz. Across R2 it charges by the PTAT drop alone, and it
+* spreads less over the corners than a MIM. Its size sets vref's settling.
+xcnoise1 nc3 bandgap nc3 nc3 sg13_hv_pmos w=720u l=9.9u ng=72 as=139.8p ad=136.8p ps=767.96u pd=747.36u
+xcnoise2 nc3 bandgap nc3 nc3 sg13_hv_pmos w=720u l=9.9u ng=72 as=139.8p ad=136.8p ps=767.96u pd=747.36u
 
 * BUFFER
 * The filter draws up to 2 uA while it charges, so vref is driven by a follower.
