@@ -88,15 +88,16 @@ crossed.
 Results
 -------
 
-Every figure below comes from ``make crossings JOBS=6`` on commit 3c10c9c,
-which runs, for each bench,
-``signoff sim tests/crossings/crossings.toml BENCH --corner <the nine> --samples 0 -j 6``
-and took about 8 minutes with six runs side by side. The first pass ran on the tree of
-commit e305831, whose files for every bench but bg_start and array_dnl are
-the same as those of 3c10c9c, and its bg_start stopped at fs_cold (see the
-findings). bg_start was then run again on 3c10c9c with
-``make crossings CROSSING_BENCHES=bg_start JOBS=6``, and array_dnl ran with
-the deck of 3c10c9c. With ``--samples 0`` the mismatch rows are left out, so
+Every figure below comes from ``make crossings``, which runs, for each
+bench,
+``signoff sim tests/crossings/crossings.toml BENCH --corner <the nine> --samples 0 -j JOBS``.
+bg_start and ldo_ramp are from
+``make crossings CROSSING_BENCHES="bg_start ldo_ramp" JOBS=4`` on commit
+af12adf. The other benches are from ``make crossings JOBS=6`` on the tree of
+commit e305831 (about 8 minutes with six runs side by side), with
+array_dnl's deck as on commit 3c10c9c. For each of those benches every file
+that it reads is the same on af12adf. That first pass's bg_start stopped at
+fs_cold (see the findings). With ``--samples 0`` the mismatch rows are left out, so
 every figure is for nominal devices. "core extracted" marks the benches that
 simulate the drawn core from its extraction (capacitance only, fingers
 merged), with the other blocks as schematics.
@@ -118,27 +119,27 @@ merged), with the other blocks as schematics.
      - Netlist
    * - bandgap_startup (bg_start), us
      - at most 20
-     - 14.56
-     - 19.06
-     - 15.36
-     - 13.76
-     - 17.41
-     - 13.56
-     - 17.21
-     - 12.36
-     - 19.16
+     - 13.31
+     - 17.66
+     - 14.26
+     - 12.66
+     - 16.16
+     - 12.51
+     - 15.96
+     - 11.46
+     - 17.71
      - schematic
    * - bandgap_startup at 105 C (bg_start), us
      - at most 20
-     - 18.96
-     - 19.06
-     - 15.36
-     - 17.41
-     - 17.41
-     - 17.21
-     - 17.21
-     - 15.16
-     - 19.16
+     - 17.56
+     - 17.66
+     - 14.26
+     - 16.16
+     - 16.16
+     - 15.96
+     - 15.96
+     - 14.11
+     - 17.71
      - schematic
    * - bandgap_vce (bg_start), V
      - at most 1.5
@@ -178,15 +179,15 @@ merged), with the other blocks as schematics.
      - core extracted
    * - ldo_settle (ldo_ramp), us
      - at most 200
-     - 120.3
+     - 120.2
+     - 88.0
+     - 44.8
      - 88.2
-     - 45.0
-     - 88.3
-     - 65.1
-     - 88.2
-     - 65.0
-     - 60.3
+     - 64.9
      - 88.1
+     - 64.8
+     - 60.2
+     - 87.9
      - core extracted
    * - ldo_peak (ldo_ramp), V
      - at most 1.32
@@ -307,7 +308,8 @@ capacitors about 12.6 to 21.9 pF, and with bcs about 11.0 to 18.5 pF.
 
 vreg under mismatch was run at three crossings, 20 fixed-seed samples each,
 with ``signoff sim tests/crossings/crossings.toml vreg_op --corner ff_wcs,ff_hot_low,ss_bcs --samples 20 -j 6``
-on commit 3c10c9c.
+on commit 3c10c9c, whose circuit differs from af12adf's only in the
+bandgap's noise capacitor, which does not enter the operating point.
 
 .. list-table::
    :header-rows: 1
@@ -347,12 +349,14 @@ Findings
   ff_wcs it is 201.4 Ohm, because the amplifier's current is mirrored from
   the bandgap, whose bias current follows its rppd resistors, and the MIM
   capacitors are 22% larger than with bcs.
-- Bandgap settling is 19.16 us at ff_wcs and 19.06 us at ss_hot_low against
-  20 us, both hot with wcs resistors and bipolars. The margin is 0.84 us,
-  against 1.19 us before the bandgap's stress and fitted-range repair
-  (18.81 us at ff_wcs on commit e4c35e2). The tail after the start is the
-  noise capacitor charging across R2, about 3.5 us, and then the follower's
-  gate-source voltage moving while the reference filter charges.
+- Bandgap settling is 17.71 us at ff_wcs and 17.66 us at ss_hot_low against
+  20 us, both hot with wcs resistors and bipolars. After the stress and
+  fitted-range repair they were 19.16 and 19.06 us, against 18.81 and
+  18.76 us on commit e4c35e2, so the noise capacitor was cut by 10% (design
+  notes, section Bandgap). The tail after the start is the noise capacitor
+  charging across R2, about 3 us, and then a slower part of a few tenths of
+  a percent, whose time constant is near the reference filter's 25 us (not
+  traced further).
 - bg_start's 10 ms ramp first stopped at fs_cold with a time step too small
   at vdd near 0.77 V, where the loop snaps on from nanoamperes. It now runs
   at a current tolerance of 100 pA (design notes, section Bandgap), and every

@@ -374,7 +374,8 @@ and name the part that will cover them.
      - Low
      - Rerun the crossings on the current tree with ldo_ramp and hv_stress
        among the benches, and name the commit in every table.
-     - ``make crossings`` (see the crossings record)
+     - ``make crossings`` on commits e305831 to af12adf, every row met at
+       every crossing (see the crossings record)
    * - B12
      - trim_bench cannot see a wrong final code: an engine that skips the
        comparison of the last two codes ends 1.000 LSB off and passes.
