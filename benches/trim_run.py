@@ -1,6 +1,7 @@
 import argparse
 import json
 import math
+import os
 import re
 import subprocess
 import sys
@@ -35,6 +36,7 @@ OFFSET_POSITIONS = (-0.2, 0.0, 0.25, 0.5, 1.5, 2.5, 7.5, 10.7, 15.5, 21.3, 26.9,
                     58.9, 60.5, 61.5, 62.5, 62.75, 63.0, 63.2)
 BEYOND_STEPS = 10.0
 DRIFT_PPM = 20.0
+NICENESS = 10
 SPECIAL_CASES = (
     # name, scenario, position, target count, outcome, end code
     ("open_crystal", "open", 31.5, TARGET_COUNT, "timeout", None),
@@ -270,11 +272,17 @@ def build(out, params, jobs):
     return binary
 
 
+def lower_priority():
+    os.nice(NICENESS)
+
+
 def simulate(binary, folder, arguments):
     folder.mkdir(parents=True, exist_ok=True)
+    # The cases run side by side with the sign-off's transistor benches and the
+    # engine's flow, whose runs are longer, so the cases give way to them.
     with open(folder / "run.log", "w") as log:
         status = subprocess.run([str(binary)] + arguments, cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
+                                stderr=subprocess.STDOUT, preexec_fn=lower_priority).returncode
     text = (folder / "run.log").read_text()
     if status != 0:
         raise TrimError(f"simulation exited with status {status}, see {folder / 'run.log'}")
