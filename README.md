@@ -196,10 +196,11 @@ and L = S_phi / 2.
 ## Results
 
 All figures below come from one run of `.ci/run` in a clean clone of commit
-0be18a5 with an empty HOME, which ran `signoff run` on signoff/luaxo.toml and
-signoff/xo_core.toml, with the arrays drawn with the 9.65 um unit and every
-part of the specification built. Both configurations ended `SIGNOFF PASS`,
-and the pending list is empty.
+66d7a41 with an empty HOME, which ran the unit tests and `signoff run` on
+signoff/luaxo.toml and signoff/xo_core.toml. Both configurations ended
+`SIGNOFF PASS`. signoff/pending lists no unmet row. It holds the parts of the
+locked limits that wait for layouts not drawn yet (the bandgap, the filter,
+the LDO and the assembled macro) and the amplitude regulator.
 
 - xo_core's configuration: zero DRC errors in the kit's deck (density and
   antenna rules not run), an LVS match, 49,565 um2 against the 50,000 um2
@@ -207,16 +208,12 @@ and the pending list is empty.
 - The macro's configuration: every row met at every corner, the three
   stretch rows (trim_residual, supply_phase_noise, trim_misses) included.
 - The three planted faults of the macro were caught: the shorted LDO
-  compensation (ldo_phase_margin, 34.8 deg at tt), code bits 4 and 5 swapped
-  in schematic and layout alike (model_agreement, 15.1 to 15.3%), and the
-  inverted search (trim_bench, 168 failed checks).
-- The whole CI took 3185 s (53 minutes) on eight cores and ended with exit
-  status 0, against an aim of 30 minutes. The macro's rows took 2552 s and
-  its faults 563 s. Two paths set the rows' time: xo_run, 17 to 19 minutes
-  at each corner from the start, and core_ac at 105 C and tt, 21 minutes,
-  because at that corner every one of the 64 codes needs ngspice's dynamic
-  gmin stepping for its operating point (0.5 minutes at 27 C). A faster
-  operating point there is the next step toward the aim.
+  compensation (ldo_phase_margin), code bits 4 and 5 swapped in schematic
+  and layout alike (model_agreement), and the inverted search (trim_bench).
+- The whole CI took 1281 s (21 minutes) on eight cores and ended with exit
+  status 0. The macro's rows took 771 s, its faults 447 s, and xo_core's
+  configuration about a minute. The rows end with trim_flow, which starts
+  after the benches ahead of it in the locked rows' order.
 
 "core extracted" marks the benches that simulate the drawn core from its
 extraction (Magic, capacitance only, fingers merged), with the other blocks as
@@ -226,28 +223,29 @@ extracted core, and "logic" and "flow" the trim engine in Verilator or Icarus
 and through the kit's stock OpenROAD flow. Rows marked "project" are the
 project's own, from the plan's budgets and its reviews. array_dnl takes the
 worst of 20 fixed-seed mismatch samples at typical, array_dnl_corners runs
-nominal devices, and vreg_mismatch runs 20 samples at every corner. The
-idd_total figure is the current of the bandgap, filter, LDO, core and clock
-buffer, at typical as the specification holds it.
+nominal devices, and vreg_mismatch runs 20 samples at every corner.
+hv_stress and hv_junction run at vdd 3.63 V at every corner. The idd_total
+figure is the current of the bandgap, filter, LDO, core and clock buffer, at
+typical as the specification holds it.
 
 | Row | Limit | tt | slow_cold | fast_hot | Unit | Netlist |
 |---|---|---|---|---|---|---|
 | main_typical (sustain_ratio) | at least 1 | 1.025 |  |  |  | core extracted |
-| main_corners (sustain_ratio) | at least 1 | 1.025 | 1.030 | 1.018 |  | core extracted |
-| rneg, worst of 64 codes | at least 150 | 240.7 | 212.6 | 267.4 | Ohm | core extracted |
-| idd_total | at most 1.5 at tt | 0.696 |  |  | mA | core extracted |
-| bandgap_startup | at most 20 | 14.91 | 14.21 | 15.06 | us | schematic |
-| bandgap_vce | at most 1.5 | 0.741 | 0.820 | 0.640 | V | schematic |
-| ldo_phase_margin, no load | at least 50 | 63.1 | 70.0 | 62.2 | deg | core extracted |
-| ldo_phase_margin, 1 mA | at least 50 | 112.9 | 116.7 | 106.3 | deg | core extracted |
-| ldo_settle | at most 200 | 76.5 | 120.2 | 44.8 | us | core extracted |
-| ldo_peak | at most 1.32 | 1.200 | 1.199 | 1.197 | V | core extracted |
-| ldo_noise | at most 30 | 16.9 | 13.6 | 22.4 | nV/rtHz | core extracted |
-| ldo_psrr | at least 30 | 72.7 | 66.0 | 73.3 | dB | core extracted |
-| array_dnl, worst of 20 samples | at most 0.5 | 0.133 |  |  | LSB | core extracted |
+| main_corners (sustain_ratio) | at least 1 | 1.025 | 1.030 | 1.017 |  | core extracted |
+| rneg, worst of 64 codes | at least 150 | 240.3 | 212.0 | 267.3 | Ohm | core extracted |
+| idd_total | at most 1.5 at tt | 0.694 |  |  | mA | core extracted |
+| bandgap_startup | at most 20 | 14.06 | 13.46 | 14.16 | us | schematic |
+| bandgap_vce | at most 1.5 | 0.732 | 0.819 | 0.621 | V | schematic |
+| ldo_phase_margin, no load | at least 50 | 63.2 | 70.2 | 62.2 | deg | core extracted |
+| ldo_phase_margin, 1 mA | at least 50 | 113.2 | 117.1 | 106.5 | deg | core extracted |
+| ldo_settle | at most 200 | 76.5 | 120.3 | 44.7 | us | core extracted |
+| ldo_peak | at most 1.32 | 1.197 | 1.196 | 1.194 | V | core extracted |
+| ldo_noise | at most 30 | 17.0 | 13.7 | 22.6 | nV/rtHz | core extracted |
+| ldo_psrr | at least 30 | 71.6 | 65.7 | 75.7 | dB | core extracted |
+| array_dnl, worst of 20 samples | at most 0.5 | 0.138 |  |  | LSB | core extracted |
 | model_agreement, worst code and pin | at most 2 | 0.52 | 0.48 | 0.57 | % | model against core extracted |
 | trim_residual (stretch), worst planted offset | at most 1 | 0.50 | 0.50 | 0.50 | LSB | model |
-| supply_phase_noise (stretch), estimate | at most -150 | -170.0 | -169.2 | -167.7 | dBc/Hz | core extracted |
+| supply_phase_noise (stretch), estimate | at most -150 | -169.9 | -169.1 | -167.6 | dBc/Hz | core extracted |
 | trim_bench, failed checks | 0 | 0 |  |  |  | logic, around the model |
 | trim_misses (stretch), offsets outside 1 LSB | 0 | 0 |  |  |  | logic, around the model |
 | trim_reset, unknown outputs | 0 | 0 |  |  |  | logic, Icarus |
@@ -255,26 +253,62 @@ buffer, at typical as the specification holds it.
 | trim_slack_slow | at least 0 | 0.382 |  |  | ns | flow, slow Liberty |
 | trim_slack_fast | at least 0 | 0.089 |  |  | ns | flow, fast Liberty |
 | trim_derate | at least 5 | 5 |  |  | % | flow |
-| array_dnl_corners (project) | at most 0.5 | 0.126 | 0.111 | 0.171 | LSB | core extracted |
-| rneg_low_vreg, vreg at 1.164 V (project) | at least 150 | 238.4 | 210.1 | 265.7 | Ohm | core extracted |
-| rneg_hot, 105 C (project) | at least 150 | 225.9 | 189.4 | 267.4 | Ohm | core extracted |
-| vreg_level (project) | 1.164 to 1.236 | 1.200 | 1.199 | 1.197 | V | core extracted |
-| vreg_mismatch, 20 samples (project) | 1.164 to 1.236 | 1.192 to 1.213 | 1.193 to 1.210 | 1.187 to 1.213 | V | core extracted |
-| bandgap_startup_hot, 105 C (project) | at most 20 | 17.01 | 18.76 | 15.06 | us | schematic |
-| bandgap_noise (project) | at most 60 | 48.8 | 44.9 | 51.2 | nV/rtHz | schematic |
-| bandgap_psrr (project) | at least 30 | 44.3 | 43.0 | 45.2 | dB | schematic |
+| array_dnl_corners (project) | at most 0.5 | 0.129 | 0.111 | 0.170 | LSB | core extracted |
+| rneg_low_vreg, vreg at 1.164 V (project) | at least 150 | 238.2 | 209.7 | 265.7 | Ohm | core extracted |
+| rneg_hot, 105 C (project) | at least 150 | 225.7 | 189.3 | 267.3 | Ohm | core extracted |
+| vreg_level (project) | 1.164 to 1.236 | 1.197 | 1.196 | 1.194 | V | core extracted |
+| vreg_mismatch, 20 samples (project) | 1.164 to 1.236 | 1.186 to 1.209 | 1.188 to 1.206 | 1.180 to 1.210 | V | core extracted |
+| hv_stress, vdd 3.63 V (project) | at most 3.3 | 2.607 | 2.681 | 2.483 | V | core extracted |
+| hv_junction, vdd 3.63 V (project) | at most 12 | 3.630 | 3.630 | 3.630 | V | core extracted |
+| bandgap_startup_hot, 105 C (project) | at most 20 | 16.01 | 17.66 | 14.16 | us | schematic |
+| bandgap_noise (project) | at most 60 | 51.8 | 47.6 | 54.4 | nV/rtHz | schematic |
+| bandgap_psrr (project) | at least 30 | 44.7 | 43.4 | 45.6 | dB | schematic |
 | buffer_duty_cycle, worst of three swings (project) | 45 to 55 | 48.5 | 49.4 | 48.1 | % | schematic |
 | buffer_swing, worst of three swings (project) | at least 95 | 100.0 | 100.0 | 100.0 | % | schematic |
 
 The trim engine, idle with clk_ref stopped and clk_xo running, draws
 0.0711 mA more (trim_flow's power report at the typical Liberty, 0.42 uA of
-it leakage), so the macro and the engine draw about 0.77 mA at typical
+it leakage), so the macro and the engine draw about 0.76 mA at typical
 against the 1.5 mA of idd_total.
 
 At typical, on the extraction, the load spans 11.94 to 20.02 pF on xi and
 11.93 to 20.06 pF on xo (array_dnl, each with its 1 pF pin and the core's own
-xi to xo capacitance). The least margins are rneg slow and hot (189.4 Ohm
-against 150) and bandgap settling slow and hot (18.76 us against 20).
+xi to xo capacitance). The least margins are rneg slow and hot (189.3 Ohm
+against 150) and the bandgap's settling slow and hot (17.66 us against 20).
+At the crossings of the specification's ranges (the crossings record) the
+least figures are 189.3 Ohm and 17.71 us, and under mismatch vreg's mean
+plus or minus three sigma reaches about 1.5 mV beyond its window at two
+crossings, while every sample lies inside it.
+
+### Bench times
+
+Each bench's longest run and its time-out in the same run, with the macro's
+rows side by side on eight cores. A bench without a time-out of its own runs
+under signoff's default.
+
+| Bench | Runs | Longest run (s) | Time-out (min) |
+|---|---|---|---|
+| model | 3 | 543 | 30 |
+| trim_bench | 1 | 505 | 20 |
+| trim_flow | 1 | 501 | 30 |
+| xo_run | 3 | 175 | 30 |
+| pn_supply | 3 | 68 | 15 |
+| array_dnl | 23 | 62 | |
+| core_ac_low | 3 | 57 | |
+| trim_reset | 1 | 55 | 10 |
+| core_ac | 6 | 51 | |
+| buffer_check | 9 | 21 | |
+| ldo_ramp | 3 | 18 | |
+| ldo_noise | 3 | 6 | |
+| bg_start | 6 | 6 | |
+| ldo_psrr, hv_stress, ldo_loop, vreg_op, bg_noise | 3 to 60 | 3 or less | |
+
+The trim cases of model and trim_bench run at a lower priority than the
+transistor benches and the flow, so their runs lengthen while the machine is
+full. xo_run integrates with the trapezoidal rule at steps up to 250 ps,
+which holds the crystal's growth rate within 0.002%/us of gear at 25 ps but
+reads its frequency about 290 ppm low (design notes, section Simulation
+time). `make model-fit`, which needs that frequency, runs xo_run at 25 ps.
 
 ## Settled amplitude
 
@@ -300,6 +334,11 @@ within the run it stays near its small-signal level while the mean of xo
 settles at 0.60 V. xo_run kicks with 11.5 pC, 80% of the smallest settled
 charge.
 
+That run predates the repair of the bandgap and the LDO for device stress and
+the fitted range, which lowered vreg by about 3 mV (1.197 V at tt), and it
+used gear at 25 ps where xo_run now runs trapezoidal at up to 250 ps. It was
+not run again.
+
 The swing is held by the rail, so the motional current grows with the load. At
 code 63 the drive level is expected to be about 1.3 times that at code 42,
 near 350 uW at slow_cold (an estimate, not run).
@@ -324,7 +363,7 @@ The project needs:
 Two commands do all the set-up and the work:
 
 ```
-make run        # the whole circuit at typical (CORNER=slow_cold or fast_hot for the others)
+make run        # the whole circuit at typical, about 3 minutes (CORNER=slow_cold or fast_hot for the others)
 .ci/run         # installs what is missing, then the tests, the drawn core and the whole sign-off (make test)
 ```
 
