@@ -338,8 +338,9 @@ and name the part that will cover them.
        gate-source, gate-drain and drain-source voltage of any hv device at
        vdd 3.63 V, and apart from it the largest junction reverse bias.
      - hv_stress and hv_junction (project rows) at every corner at vdd
-       3.63 V, and bandgap_startup from 1 us and 10 ms ramps and from the
-       zero state
+       3.63 V, at most 2.68 V (slow_cold) and 3.63 V, and bandgap_startup
+       from 1 us and 10 ms ramps and from the zero state (.ci/run on commit
+       66d7a41, and every crossing)
    * - B8
      - The datasheet asks for a crystal rated 300 uW, while a bracketing run
        at code 63 gave 306 uW at slow_cold, 266 uW at tt and about 213 uW at
@@ -367,7 +368,9 @@ and name the part that will cover them.
        long devices as series stacks. What each split moved is in the
        design notes.
      - bandgap_noise, bandgap_startup and bandgap_startup_hot,
-       vreg_mismatch and ldo_noise at every corner
+       vreg_mismatch and ldo_noise at every corner: at most 54.4 nV/rtHz,
+       17.66 us, 1.180 to 1.210 V and 22.6 nV/rtHz (.ci/run on commit
+       66d7a41)
    * - B11
      - The drawn core's crossings ran on a superseded layout, and ff_wcs and
        ldo_ramp at ss_cold_high never ran on the signed-off circuit.
@@ -422,4 +425,6 @@ and name the part that will cover them.
        250 ps. The bandgap's npn13G2 run without self-heating, whose NaN at
        105 C sent every operating point through gmin stepping. Where the time
        went is in the design notes.
-     - CI wall time and each bench's time in the README
+     - CI wall time and each bench's time in the README: 1281 s on eight
+       cores, the longest bench run 543 s against its 30-minute time-out
+       (.ci/run on commit 66d7a41)

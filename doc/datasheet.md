@@ -64,27 +64,29 @@ The corners of every run are tt (3.3 V, 27 C, vddd 1.2 V), slow_cold (ss, 2.97 V
 
 ## Electrical characteristics
 
-Every figure below is from `.ci/run` in a clean clone of commit 0be18a5 (`signoff run` on signoff/luaxo.toml, which ended `SIGNOFF PASS`), at tt, slow_cold and fast_hot. "Extracted" is the drawn core from its extraction with the other blocks as schematics, "schematic" a bench without the core, and "model" the real-number model with its parameters from the same corner's .ac of the extracted core.
+Every figure below is from `.ci/run` in a clean clone of commit 66d7a41 (`signoff run` on signoff/luaxo.toml, which ended `SIGNOFF PASS`), at tt, slow_cold and fast_hot. "Extracted" is the drawn core from its extraction with the other blocks as schematics, "schematic" a bench without the core, and "model" the real-number model with its parameters from the same corner's .ac of the extracted core.
 
 | Parameter | Limit | tt | slow_cold | fast_hot | Unit | Netlist |
 |---|---|---|---|---|---|---|
-| Negative resistance, worst code | at least 150 | 240.7 | 212.6 | 267.4 | Ohm | extracted |
-| Negative resistance at 105 C, worst code | at least 150 | 225.9 | 189.4 | 267.4 | Ohm | extracted |
-| Sustain ratio, whole circuit, code 42 | at least 1 | 1.025 | 1.030 | 1.018 | | extracted |
-| Supply current, trim engine not included | at most 1.5 at tt | 0.696 | | | mA | extracted |
+| Negative resistance, worst code | at least 150 | 240.3 | 212.0 | 267.3 | Ohm | extracted |
+| Negative resistance at 105 C, worst code | at least 150 | 225.7 | 189.3 | 267.3 | Ohm | extracted |
+| Sustain ratio, whole circuit, code 42 | at least 1 | 1.025 | 1.030 | 1.017 | | extracted |
+| Supply current, trim engine not included | at most 1.5 at tt | 0.694 | | | mA | extracted |
 | Trim engine idle current, clk_ref stopped, clk_xo running | | 0.0711 | | | mA | Liberty power report (typ_1p20V_25C) |
-| vreg after a 1 us supply ramp | 1.164 to 1.236 | 1.200 | 1.199 | 1.197 | V | extracted |
-| vreg, 20 mismatch samples | 1.164 to 1.236 | 1.192 to 1.213 | 1.193 to 1.210 | 1.187 to 1.213 | V | extracted |
-| LDO phase margin, no load / 1 mA | at least 50 | 63.1 / 112.9 | 70.0 / 116.7 | 62.2 / 106.3 | deg | extracted |
-| LDO settling after the ramp | at most 200 | 76.5 | 120.2 | 44.8 | us | extracted |
-| vreg noise at 100 kHz | at most 30 | 16.9 | 13.6 | 22.4 | nV/rtHz | extracted |
-| Supply rejection at 100 kHz | at least 30 | 72.7 | 66.0 | 73.3 | dB | extracted |
-| Bandgap settling | at most 20 | 14.9 | 14.2 | 15.1 | us | schematic |
-| Load step DNL, worst of 20 samples at tt | at most 0.5 | 0.133 | | | LSB | extracted |
-| Load step DNL, nominal | at most 0.5 | 0.126 | 0.111 | 0.171 | LSB | extracted |
+| vreg after a 1 us supply ramp | 1.164 to 1.236 | 1.197 | 1.196 | 1.194 | V | extracted |
+| vreg, 20 mismatch samples | 1.164 to 1.236 | 1.186 to 1.209 | 1.188 to 1.206 | 1.180 to 1.210 | V | extracted |
+| LDO phase margin, no load / 1 mA | at least 50 | 63.2 / 113.2 | 70.2 / 117.1 | 62.2 / 106.5 | deg | extracted |
+| LDO settling after the ramp | at most 200 | 76.5 | 120.3 | 44.7 | us | extracted |
+| vreg noise at 100 kHz | at most 30 | 17.0 | 13.7 | 22.6 | nV/rtHz | extracted |
+| Supply rejection at 100 kHz | at least 30 | 71.6 | 65.7 | 75.7 | dB | extracted |
+| Bandgap settling | at most 20 | 14.1 | 13.5 | 14.2 | us | schematic |
+| Bandgap settling at 105 C | at most 20 | 16.0 | 17.7 | 14.2 | us | schematic |
+| Largest hv terminal voltage, vdd 3.63 V | at most 3.3 | 2.61 | 2.68 | 2.48 | V | extracted |
+| Load step DNL, worst of 20 samples at tt | at most 0.5 | 0.138 | | | LSB | extracted |
+| Load step DNL, nominal | at most 0.5 | 0.129 | 0.111 | 0.170 | LSB | extracted |
 | Model load against .ac, worst code and pin | at most 2 | 0.52 | 0.48 | 0.57 | % | model against extracted |
 | Residual trim error, worst planted offset | at most 1 (stretch) | 0.50 | 0.50 | 0.50 | LSB | model |
-| Supply phase noise at 100 kHz (estimate) | at most -150 (stretch) | -170.0 | -169.2 | -167.7 | dBc/Hz | extracted |
+| Supply phase noise at 100 kHz (estimate) | at most -150 (stretch) | -169.9 | -169.1 | -167.6 | dBc/Hz | extracted |
 | clk_out duty cycle, worst of three swings | 45 to 55 | 48.5 | 49.4 | 48.1 | % | schematic |
 
 At fast_hot the operating point that ngspice recomputes for each code's .ac needs a 1 TOhm shunt from every node to ground (.option rshunt in the .ac bench), which moves rneg by 0.003 Ohm; without it some codes failed to converge (.ci/run on commit 5eda1de).
@@ -100,7 +102,7 @@ The core was designed and signed off with the crystal below. A crystal with othe
 | Series frequency | 40 MHz, fundamental |
 | Motional capacitance Cm | 5 fF (pulling range about 100 ppm with the 12 to 20 pF loads) |
 | Shunt capacitance C0 | 2 pF, with 0.2 pF of package across the pins and 1 pF from each pin to vss |
-| ESR | at most 37 Ohm, one fifth of the least rneg at any code and corner (189.4 Ohm, slow_cold at 105 C, .ci/run on commit 0be18a5) |
+| ESR | at most 37 Ohm, one fifth of the least rneg at any code and corner (189.3 Ohm, slow_cold at 105 C, .ci/run on commit 66d7a41) |
 | Drive level rating | at least 300 uW |
 
 The core's swing is limited by the 1.2 V rail, not by its bias, so the drive level follows the load. `make amplitude` on commit 8ecca6f (core extracted) gave 204 to 265 uW at code 42 at the settled amplitude (3.69 to 4.20 mA of motional current in 30 Ohm). At code 63 the drive level is expected to be about 1.3 times as high, near 350 uW at slow_cold (an estimate, not run). A crystal rated below that should be run at a low code or wait for a drive-regulating mode, which is not built.
@@ -111,9 +113,9 @@ Start-up is an estimate from the small-signal rneg and the model's settled ampli
 
 | Corner | rneg at the worst code (Ohm) | Growth time constant (us) | Start-up (ms) |
 |---|---|---|---|
-| tt | 240.7 | 30.1 | 0.45 |
-| slow_cold | 212.6 | 34.7 | 0.52 |
-| fast_hot | 267.4 | 26.0 | 0.39 |
+| tt | 240.3 | 30.1 | 0.45 |
+| slow_cold | 212.0 | 34.8 | 0.52 |
+| fast_hot | 267.3 | 26.7 | 0.40 |
 
 The last part of the growth is slower, because the rail limits the gain, and the amplitude then settles with the crystal's own time constant of 211 us. The production trim waits 2^14 reference cycles (1.6 ms) after every code change for this reason. Fast-start energy injection is later work.
 
@@ -132,7 +134,7 @@ The trim engine counts clk_out over a gate of 2^20 cycles of a 10 MHz tester ref
 
 ## Supply phase noise
 
-The figure is an estimate. ngspice has no periodic noise analysis, so the vreg noise at 100 kHz from .noise of the whole chain is multiplied by dphi/dV, the change of xo's phase against the crystal's motional current across a 100 mV step of the core's rail in one transient. The offset is far above the crystal's half bandwidth of 755 Hz, so the loop passes the rail's phase modulation straight to the output. S_phi = (dphi/dV x v_n)^2 and L = S_phi / 2. dphi/dV was 0.26 to 0.36 rad/V (pn_supply, same run), which gives -170.0 to -167.7 dBc/Hz.
+The figure is an estimate. ngspice has no periodic noise analysis, so the vreg noise at 100 kHz from .noise of the whole chain is multiplied by dphi/dV, the change of xo's phase against the crystal's motional current across a 100 mV step of the core's rail in one transient. The offset is far above the crystal's half bandwidth of 755 Hz, so the loop passes the rail's phase modulation straight to the output. S_phi = (dphi/dV x v_n)^2 and L = S_phi / 2. dphi/dV was 0.26 to 0.36 rad/V (pn_supply, same run), which gives -169.9 to -167.6 dBc/Hz.
 
 ## Curves
 
