@@ -67,7 +67,7 @@ set miss_fast = "$&miss_fast"
 * The loop snaps on from nanoamperes at vdd near 0.77 V. There ngspice stopped with a
 * time step too small at fs_cold and slow_cold, with gear and with the trapezoidal rule
 * alike, while the branch currents were judged against the default abstol of 1 pA. At
-* 100 pA it runs through, and this run judges only that vref reaches its level.
+* 100 pA it runs through, and the node voltages keep their 1 uV tolerance.
 alterparam tramp=10m
 reset
 option abstol=1e-10

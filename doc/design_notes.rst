@@ -165,10 +165,10 @@ which left every bg_start and bg_noise figure within 0.04 us and
   transistors carry nanoamperes. The trapezoidal rule ran through fs_cold but
   stopped the same way at slow_cold. Neither a larger gmin, a 1 TOhm rshunt
   nor self-heating made a difference. With abstol raised from 1 pA to 100 pA
-  for that run alone, every corner and crossing starts. The run judges only
-  that vref reaches its level before the ramp ends, so the looser current
-  tolerance does not enter a figure. The fast ramp and the zero-state run
-  keep 1 pA.
+  for that run alone, every corner and crossing starts. The run judges that
+  vref reaches its level before the ramp ends and adds its collector
+  voltages to bandgap_vce, and the node voltages keep their 1 uV tolerance.
+  The fast ramp and the zero-state run keep 1 pA.
 
 LDO
 ---
