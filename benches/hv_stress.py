@@ -11,6 +11,7 @@ DEVICE = re.compile(r"^\s*\d+\s*:\s*n\.(\S+)\.nsg13_hv_[np]mos\s+(\S+)\s+(\S+)\s
 class StressError(Exception):
     pass
 
+
 # READING
 def read(path):
     path = Path(path)
@@ -89,6 +90,7 @@ def stress(found, node):
                 junction = (value, f"{device['name']} v{pair}")
     return terminal, junction
 
+
 def main(arguments):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
@@ -97,13 +99,13 @@ def main(arguments):
     except StressError as error:
         print(f"hv_stress: {error}", file=sys.stderr)
         return 1
-    print(f"hv devices: {len(found)}")
     print(f"largest terminal voltage: {terminal[1]}")
     print(f"largest junction reverse bias: {junction[1]}")
     print(f"hv_devices = {len(found)}")
     print(f"terminal_max_v = {terminal[0]:.6g}")
     print(f"junction_max_v = {junction[0]:.6g}")
     return 0
+
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))
