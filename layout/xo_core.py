@@ -1,6 +1,10 @@
 import os
+import sys
 
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import Canvas, Mos as KitMos, um  # noqa: E402
 
 # SIZES
 # Device values as in spice/xo_core.spice, xo_amp.spice and xo_cap_array.spice.
@@ -41,115 +45,14 @@ CENTRE = {
     (1, 8): 2, (6, 7): 2, (6, 8): 2, (1, 7): 2, (4, 8): 1, (3, 7): 1, (3, 8): 0, (4, 7): "fixed",
 }
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0),
-    "Metal2": (10, 0), "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "NWell": (31, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
-}
-TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25),
-        "Metal5": (67, 25), "TopMetal1": (126, 25), "TopMetal2": (134, 25)}
-STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
-CUTS = {   # cut above each layer: name, size, pad below, pad above
-    "Metal1": ("Via1", 0.19, 0.3, 0.38),          # pads at the minimum areas
-    "Metal2": ("Via2", 0.19, 0.38, 0.38),
-    "Metal3": ("Via3", 0.19, 0.38, 0.38),
-    "Metal4": ("Via4", 0.19, 0.38, 0.38),
-    "Metal5": ("TopVia1", 0.42, 0.62, 1.64),
-    "TopMetal1": ("TopVia2", 0.9, 1.9, 2.0),
-}
-
-layout = pya.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-core = layout.create_cell("xo_core")
+canvas = Canvas("xo_core")
+layout, core = canvas.layout, canvas.cell
+box, square, hwire, vwire = canvas.box, canvas.square, canvas.hwire, canvas.vwire
+via, via_array, label, pcell = canvas.via, canvas.via_array, canvas.label, canvas.pcell
 
 
-def box(name, x1, y1, x2, y2):
-    core.shapes(layout.layer(*LAYERS[name])).insert(
-        pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def square(name, x, y, size):
-    box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def hwire(name, x1, x2, y, width=0.3):
-    box(name, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
-
-
-def vwire(name, x, y1, y2, width=0.3):
-    box(name, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
-
-
-def via(x, y, lower, upper):
-    for name in STACK[STACK.index(lower):STACK.index(upper)]:
-        cut, size, below, above = CUTS[name]
-        square(name, x, y, below)
-        square(cut, x, y, size)
-        square(STACK[STACK.index(name) + 1], x, y, above)
-
-
-def label(name, x, y, text):
-    core.shapes(layout.layer(*TEXT[name])).insert(pya.DText(text, x, y))
-
-
-def pcell(name, x, y, **params):
-    cell = layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
-    core.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
-    return cell
-
-
-def um(value):
-    return "%gu" % value
-
-
-class Mos:
-    """A kit MOS with its gates strapped in poly on one side and its fingers listed."""
-
-    def __init__(self, kind, x, y, size, gate_side):
-        width, length, fingers = size
-        pcell(kind, x, y, w=um(width), l=um(length), ng=fingers)
-        self.x, self.y = x, y
-        self.finger = width / fingers
-        self.pitch = length + 0.38
-        self.strips = [x + 0.15 + i * self.pitch for i in range(fingers + 1)]
-        self.gates = [x + 0.34 + length / 2 + i * self.pitch for i in range(fingers)]
-        self.right = x + 0.3 + fingers * self.pitch
-        if gate_side == "below":
-            self.gate_y = y - 0.33
-        else:
-            self.gate_y = y + self.finger + 0.33
-        box("GatPoly", self.gates[0] - 0.15, self.gate_y - 0.15, self.gates[-1] + 0.15, self.gate_y + 0.15)
-        for gate in self.gates:
-            square("Cont", gate, self.gate_y, 0.16)
-        box("Metal1", self.gates[0] - 0.15, self.gate_y - 0.13, self.gates[-1] + 0.15, self.gate_y + 0.13)
-
-    def tap(self, strips, y):
-        """Via1 on each listed strip at height y above the device's origin."""
-        for strip in strips:
-            box("Metal1", strip - 0.105, self.y + y - 0.145, strip + 0.105, self.y + y + 0.145)
-            square("Via1", strip, self.y + y, 0.19)
-
-    def gate_via(self, x, upper, reach=0.45):
-        """Gate strap carried out in Metal1 by reach, then a via up; gives the via's y."""
-        y = self.gate_y - reach if self.gate_y < self.y else self.gate_y + reach
-        vwire("Metal1", x, self.gate_y, y, 0.3)
-        via(x, y, "Metal1", upper)
-        return y
-
-    def taps(self, strips, low, high):
-        """A column of Via1 on each listed strip, from height low to high."""
-        count = int((high - low) / 0.45) + 1
-        for strip in strips:
-            box("Metal1", strip - 0.105, self.y + low - 0.145, strip + 0.105, self.y + high + 0.145)
-            for step in range(count):
-                square("Via1", strip, self.y + low + step * (high - low) / max(count - 1, 1), 0.19)
-
-    def extend(self, strips, y):
-        """Metal1 strips carried past the active edge to height y."""
-        for strip in strips:
-            box("Metal1", strip - 0.08, self.y + self.finger / 2, strip + 0.08, y)
+def Mos(kind, x, y, size, gate_side):
+    return KitMos(canvas, kind, x, y, size, gate_side)
 
 
 def site_x(column):
@@ -175,8 +78,11 @@ def site_y(row):
 TOP = site_y(9)
 VSS_X = -site_x(-1) + 4.0      # vss verticals beside the ring
 COLLECTOR_Y = {}
-for index, key in enumerate([(pin, bit) for bit in range(6) for pin in ("xi", "xo")]):
+# The pins take turns at the lower collector, bit by bit, so neither has the longer buses.
+for index, key in enumerate([(pin, bit) for bit in range(6)
+                             for pin in (("xi", "xo") if bit % 2 == 0 else ("xo", "xi"))]):
     COLLECTOR_Y[key] = site_y(-1) + 0.7 + 0.65 * index
+SHIELD_Y = site_y(-1) + PITCH - 1.5    # vss shields drop to the ring above the collectors
 
 
 # UNIT GRID
@@ -191,14 +97,23 @@ def nets_in(pin, column):
 
 def track_x(pin, net, column):
     # The centre columns hold eight nets a side. Their buses run in a channel on the axis,
-    # not under the units, so that no small-bit plate lies over five other buses.
+    # not under the units, so that no small-bit plate lies over five other buses. Each
+    # channel half holds one pin's buses beside the axis and the other's beyond a vss
+    # shield, so the two pins' buses stay at least 1 um apart.
     if column in (7, 8):
         first = (pin == "xi") == (column == 7)
         index = nets_in(pin, column).index(net)
-        offset = (0.5 if first else 1.5) + 2.0 * index
+        offset = (0.5 if first else 4.3) + 0.8 * index
         return -offset if column == 7 else offset
     centre = site_x(column) + PITCH / 2
-    return centre - 1.1 if pin == "xi" else centre + 1.1
+    spread = BUS_WIDTH.get(net, 0.2) / 2 + 0.65
+    return centre - spread if pin == "xi" else centre + spread
+
+
+def shield_x(column):
+    if column in (7, 8):
+        return -3.2 if column == 7 else 3.2
+    return site_x(column) + PITCH / 2
 
 
 tracks = {}
@@ -221,8 +136,14 @@ for row in range(8):
     box("TopMetal1", site_x(0) + 1.115, site_y(row) + 1.115, site_x(15) + 9.935, site_y(row) + 9.935)
 
 # column buses, drawn to the collectors under the bottom ring; the grounded centre units
-# go up to the top ring instead
+# go up to the top ring instead. A bus and its mirror image on the other pin end on the
+# same row, so both pins see the same wiring.
+ends = {}
 for (pin, net, x), (low, high) in tracks.items():
+    key = (net, round(abs(x), 3))
+    ends[key] = max(ends.get(key, high), high)
+for (pin, net, x), (low, high) in tracks.items():
+    high = ends[(net, round(abs(x), 3))]
     if net == "fixed":
         vwire("Metal4", x, low, site_y(8) + PITCH / 2, 0.2)
         via(x, site_y(8) + PITCH / 2, "Metal4", "Metal5")
@@ -230,6 +151,15 @@ for (pin, net, x), (low, high) in tracks.items():
         width = 0.2 if abs(x) < CHANNEL / 2 else BUS_WIDTH.get(net, 0.2)
         vwire("Metal4", x, COLLECTOR_Y[(pin, net)], high, width)
         via(x, COLLECTOR_Y[(pin, net)], "Metal2", "Metal4")
+
+# vss shields between the two pins' buses, from the bottom ring to the top ring
+for column in range(16):
+    if column == 8:
+        continue
+    for x in ([shield_x(7), shield_x(8)] if column == 7 else [shield_x(column)]):
+        vwire("Metal4", x, SHIELD_Y, site_y(8) + PITCH / 2, 0.3)
+        via(x, SHIELD_Y, "Metal4", "Metal5")
+        via(x, site_y(8) + PITCH / 2, "Metal4", "Metal5")
 
 # DUMMY RING
 # Both plates of every ring unit go to vss: the bottom plates and the top plates are
@@ -267,7 +197,7 @@ def hold_x(bit):
 
 
 # Metal3 verticals through the ring band meet the buses' vias
-blocked = sorted(set(round(x, 3) for (pin, net, x) in tracks))
+blocked = sorted(set(round(value, 3) for (pin, net, x) in tracks for value in (x, -x)))
 RAIL_GAP = 12.6                # rail kept off the holds' well
 
 
@@ -294,7 +224,8 @@ for pin, sign in (("xi", 1), ("xo", -1)):
         drains = switch.strips[1::2]
         switch.tap(drains, SWITCH_FINGER / 2)
         drain_y = SWITCH_Y + SWITCH_FINGER / 2
-        stubs = sorted({clear_x(value, drains[0] - 0.8, drains[-1] + 0.8) for value in drains[::8]})
+        outward = drains if sign < 0 else drains[::-1]
+        stubs = sorted({clear_x(value, drains[0] - 0.8, drains[-1] + 0.8) for value in outward[::8]})
         hwire("Metal2", min(drains + stubs), max(drains + stubs), drain_y, 0.38)
         for stub in stubs:
             via(stub, drain_y, "Metal2", "Metal3")
@@ -399,40 +330,83 @@ for pin, sign, pieces in (("xi", 1, FIXED_IN), ("xo", -1, FIXED_OUT)):
     label("TopMetal1", sign * (site_x(0) + 3.5), site_y(ROWS.index(pin)) + PITCH / 2, pin)
 
 # AMPLIFIER
-# xn and xp on the axis, the xo drains joined in a Metal3 sheet, xi from TopMetal2 onto
-# the PMOS gate strap, and the small devices to the right.
-amp_n = Mos("nmos", -(0.3 + AMP_N[2] * (AMP_N[1] + 0.38)) / 2, AMP_N_Y, AMP_N, "above")
-amp_n.extend(amp_n.strips[0::2], AMP_RAIL + 0.5)
-amp_n.taps(amp_n.strips[1::2], 0.55, 1.45)
-box("Metal2", amp_n.strips[1] - 0.15, AMP_N_Y + 0.35, amp_n.strips[-2] + 0.15, AMP_N_Y + 1.65)
-amp_p = Mos("pmos", -(0.3 + AMP_P[2] * (AMP_P[1] + 0.38)) / 2, AMP_P_Y, AMP_P, "below")
+# The NMOS row is two halves of xn with the bias diode between two dummies at its
+# centre, so the 64:1 mirror shares one centroid. xp lies above it on the axis, the xo
+# drains are joined in a Metal3 sheet, and xi reaches the PMOS gate strap at both ends.
+def row_width(fingers, length):
+    return 0.3 + fingers * (length + 0.38)
+
+
+ROW_GAP = 0.6
+HALF = (AMP_N[0] / 2, AMP_N[1], AMP_N[2] // 2)
+DUMMY = (DIODE[0], DIODE[1], 1)
+row = [HALF, DUMMY, DIODE, DUMMY, HALF]
+row_left = -(sum(row_width(size[2], size[1]) for size in row) + ROW_GAP * (len(row) - 1)) / 2
+placed = []
+x = row_left
+for size in row:
+    placed.append(Mos("nmos", x, AMP_N_Y, size, "below" if size is DUMMY else "above"))
+    x = placed[-1].right + ROW_GAP
+row_right = placed[-1].right
+halves = (placed[0], placed[4])
+diode = placed[2]
+for half in halves:
+    half.extend(half.strips[0::2], AMP_RAIL + 0.5)
+    half.taps(half.strips[1::2], 0.55, 1.45)
+    box("Metal2", half.strips[1] - 0.15, AMP_N_Y + 0.35, half.strips[-2] + 0.15, AMP_N_Y + 1.65)
+    x = half.strips[1]
+    while x < half.strips[-2]:
+        square("Via2", x, AMP_N_Y + 1.0, 0.19)
+        x += 1.0
+for dummy in (placed[1], placed[3]):
+    dummy.extend(dummy.strips, AMP_RAIL + 0.5)
+    box("Metal1", dummy.strips[0] - 0.08, dummy.gate_y - 0.13, dummy.gates[0], dummy.gate_y + 0.13)
+via(halves[0].gates[-1], halves[0].gate_y, "Metal1", "Metal2")
+via(halves[1].gates[0], halves[1].gate_y, "Metal1", "Metal2")
+hwire("Metal2", halves[0].gates[-1], halves[1].gates[0], halves[0].gate_y)
+
+amp_p = Mos("pmos", -row_width(AMP_P[2], AMP_P[1]) / 2, AMP_P_Y, AMP_P, "below")
 amp_p.extend(amp_p.strips[0::2], AMP_TAP + 0.5)
 amp_p.taps(amp_p.strips[1::2], 0.6, 3.3)
 box("Metal2", amp_p.strips[1] - 0.15, AMP_P_Y + 0.4, amp_p.strips[-2] + 0.15, AMP_P_Y + 3.5)
 
 # xo sheet
-box("Metal3", amp_n.strips[1] - 0.15, AMP_N_Y + 0.35, amp_n.strips[-2] + 0.15, AMP_P_Y + 3.5)
+box("Metal3", halves[0].strips[1] - 0.15, AMP_N_Y + 0.35, halves[1].strips[-2] + 0.15, AMP_P_Y + 3.5)
 box("Metal3", amp_p.strips[1] - 0.15, AMP_P_Y + 0.4, amp_p.strips[-2] + 0.15, AMP_P_Y + 3.5)
-x = amp_n.strips[1]
-while x < amp_n.strips[-2]:
-    square("Via2", x, AMP_N_Y + 1.0, 0.19)
-    x += 1.0
 x = amp_p.strips[1]
 while x < amp_p.strips[-2]:
     for height in (0.9, 1.95, 3.0):
         square("Via2", x, AMP_P_Y + height, 0.19)
     x += 1.0
-for x in (35.0, 42.0, 49.0):
+xo_vias = [amp_p.right - offset for offset in (20.0, 13.0)]
+for x in xo_vias:
     via(x, AMP_P_Y + 2.0, "Metal3", "TopMetal2")
-box("TopMetal2", 30.0, AMP_P_Y, -TRUNK[0], AMP_P_Y + 4.0)
+box("TopMetal2", xo_vias[0] - 5.0, AMP_P_Y, -TRUNK[0], AMP_P_Y + 4.0)
 
-# xi onto the PMOS gates, and the feedback resistor's xi end
-for x in (-50.0, -40.0):
+# xi onto both ends of the PMOS gate strap: TopMetal2 from the trunk on the left, and a
+# TopMetal1 strap under the xo sheet's edge to the right end
+xi_left = [amp_p.gates[0] + 2.36, amp_p.gates[0] + 12.36]
+xi_right = [amp_p.right - 6.0, amp_p.right - 2.0]
+for x in xi_left:
     via(x, amp_p.gate_y, "Metal1", "TopMetal2")
-box("TopMetal2", TRUNK[0], amp_p.gate_y - 2.0, -36.0, amp_p.gate_y + 2.0)
-feedback = pcell("rhigh", -130.0, 1.0, w="0.5u", l=um(FEEDBACK[0]), b=FEEDBACK[1])
-feedback_xi = -130.0 + 0.25
-feedback_xo = -130.0 + 0.25 + 0.68 * FEEDBACK[1]
+for x in xi_right:
+    via(x, amp_p.gate_y, "Metal1", "TopMetal1")
+box("TopMetal1", xi_left[0] - 0.95, amp_p.gate_y - 1.97, xi_right[-1] + 0.82, amp_p.gate_y - 0.33)
+box("TopMetal2", TRUNK[0], amp_p.gate_y - 2.0, xi_left[-1] + 4.0, amp_p.gate_y + 2.0)
+
+# input off, and the feedback resistor beyond it
+input_off = Mos("pmos", amp_p.x - 4.55, AMP_P_Y, INPUT_OFF, "below")
+input_off.extend([input_off.strips[1]], AMP_TAP + 0.5)
+input_off.tap([input_off.strips[0]], 0.5)
+via(input_off.strips[0], AMP_P_Y + 0.5, "Metal2", "TopMetal2")
+en_y = 1.5
+vwire("Metal2", input_off.gates[0], input_off.gate_via(input_off.gates[0], "Metal2"), en_y)
+via(input_off.gates[0], en_y, "Metal2", "Metal4")
+
+feedback_x = input_off.x - 72.5
+feedback = pcell("rhigh", feedback_x, 1.0, w="0.5u", l=um(FEEDBACK[0]), b=FEEDBACK[1])
+feedback_xi = feedback_x + 0.25
+feedback_xo = feedback_x + 0.25 + 0.68 * FEEDBACK[1]
 via(feedback_xi, 0.72, "Metal1", "Metal3")
 trunk_middle = (TRUNK[0] + TRUNK[1]) / 2
 hwire("Metal3", feedback_xi, trunk_middle, 0.72)
@@ -441,72 +415,65 @@ via(feedback_xo, 0.72, "Metal1", "Metal3")
 vwire("Metal3", feedback_xo, 0.72, AMP_P_Y + 2.0)
 hwire("Metal3", feedback_xo, amp_p.strips[1], AMP_P_Y + 2.0)
 
-# input off
-input_off = Mos("pmos", -57.5, AMP_P_Y, INPUT_OFF, "below")
-input_off.extend([input_off.strips[1]], AMP_TAP + 0.5)
-input_off.tap([input_off.strips[0]], 0.5)
-via(input_off.strips[0], AMP_P_Y + 0.5, "Metal2", "TopMetal2")
-en_y = 1.5
-vwire("Metal2", input_off.gates[0], input_off.gate_via(input_off.gates[0], "Metal2"), en_y)
-via(input_off.gates[0], en_y, "Metal2", "Metal4")
-
 # NMOS gate from the coupling capacitor
-gate_y = amp_n.gate_y
-hwire("Metal1", amp_n.gates[0] - 0.15, amp_n.gates[0] - 1.6, gate_y, 0.26)
-via(amp_n.gates[0] - 1.6, gate_y, "Metal1", "Metal4")
-hwire("Metal4", amp_n.gates[0] - 1.6, couple[2] - 1.5, gate_y)
+gate_y = halves[0].gate_y
+hwire("Metal1", halves[0].gates[0] - 0.15, halves[0].gates[0] - 1.6, gate_y, 0.26)
+via(halves[0].gates[0] - 1.6, gate_y, "Metal1", "Metal4")
+hwire("Metal4", halves[0].gates[0] - 1.6, couple[2] - 1.5, gate_y)
 via(couple[2] - 1.5, gate_y, "Metal4", "Metal5")
 
 # rails and wells
-pcell("ptap1", -32.0, AMP_RAIL, w="64.3u", l="1u")
-hwire("Metal1", -32.0, 32.3, AMP_RAIL + 0.5, 0.8)
-WELL = (-58.0, 86.5)
+gate_off = Mos("nmos", row_right + 2.2, AMP_N_Y, GATE_OFF, "above")
+pcell("ptap1", row_left - 0.6, AMP_RAIL, w=um(gate_off.right + 0.6 - row_left), l="1u")
+hwire("Metal1", row_left - 0.6, gate_off.right, AMP_RAIL + 0.5, 0.8)
+bias_x = gate_off.right + 1.32
+anchor = bias_x + 0.25 + 0.68 * BIAS[1] + 1.55 + row_width(1, DIODE[1])   # old diode's right edge
+invert_n = Mos("nmos", anchor + 3.0, AMP_N_Y, INVERT_N, "above")
+invert_p = Mos("pmos", anchor + 3.0, AMP_P_Y, INVERT_P, "below")
+header = Mos("pmos", anchor + 5.0, AMP_P_Y, HEADER, "below")
+WELL = (input_off.x - 0.5, header.right + 0.51)
 pcell("ntap1", WELL[0] + 0.4, AMP_TAP, w=um(WELL[1] - WELL[0] - 0.8), l="1u")
 hwire("Metal1", WELL[0] + 0.4, WELL[1] - 0.4, AMP_TAP + 0.5, 0.8)
 box("NWell", WELL[0], AMP_P_Y - 0.31, WELL[1], AMP_TAP + 1.3)
 label("Metal1", 0.0, AMP_TAP + 0.5, "vreg")
 label("Metal1", 0.0, AMP_RAIL + 0.5, "vss")
 hwire("Metal1", -VSS_X, VSS_X + 2.0, -0.2)
-for x in (-31.0, 31.0):
+for x in (row_left + 0.3, row_right - 0.3):
     vwire("Metal1", x, -0.2, AMP_RAIL + 0.5)
 for sign in (1, -1):
     vwire("Metal1", sign * VSS_X, -0.2, SWITCH_RAIL + 0.5)
 vwire("Metal1", VSS_X + 2.0, -0.2, bypass[1] + 1.0)
 via(VSS_X + 2.0, bypass[1] + 1.0, "Metal1", "Metal5")
 
-# NMOS gate to the bias resistor and the disable switch
-gate_end = amp_n.gates[-1] + 1.3
-hwire("Metal1", amp_n.gates[-1] + 0.15, gate_end, gate_y, 0.26)
+# NMOS gate to the bias resistor's far end and the disable switch; the near end is ibias
+gate_end = halves[1].gates[-1] + 1.3
+hwire("Metal1", halves[1].gates[-1] + 0.15, gate_end, gate_y, 0.26)
 via(gate_end, gate_y, "Metal1", "Metal2")
-gate_off = Mos("nmos", 30.5, AMP_N_Y, GATE_OFF, "above")
 gate_off.extend([gate_off.strips[0]], AMP_RAIL + 0.5)
 gate_off.tap([gate_off.strips[1]], 0.5)
-bias_x = 33.0
 pcell("rhigh", bias_x, 0.9, w="0.5u", l=um(BIAS[0]), b=BIAS[1])
-bias_gate = bias_x + 0.25
-bias_ibias = bias_x + 0.25 + 0.68 * BIAS[1]
+bias_ibias = bias_x + 0.25
+bias_gate = bias_x + 0.25 + 0.68 * BIAS[1]
 via(bias_gate, 0.62, "Metal1", "Metal2")
 vwire("Metal2", gate_end, gate_y, AMP_N_Y + 0.5)
 hwire("Metal2", gate_end, bias_gate, AMP_N_Y + 0.5)
 vwire("Metal2", bias_gate, AMP_N_Y + 0.5, 0.62)
 
-# bias diode
-diode = Mos("nmos", bias_ibias + 1.55, AMP_N_Y, DIODE, "above")
-pcell("ptap1", diode.right + 0.5, AMP_N_Y, w="1u", l="2u")
-hwire("Metal1", diode.strips[1], diode.right + 1.0, AMP_N_Y + 0.9, 0.3)
-vwire("Metal1", diode.right + 1.0, -0.2, AMP_N_Y + 1.0, 0.5)
-diode.extend([diode.strips[0]], diode.gate_y)
-box("Metal1", diode.strips[0] - 0.08, diode.gate_y - 0.13, diode.gates[0], diode.gate_y + 0.13)
+# bias diode: drain and gate on ibias, source on the rail
+diode.extend([diode.strips[0]], AMP_RAIL + 0.5)
+diode.extend([diode.strips[1]], diode.gate_y)
+box("Metal1", diode.gates[0], diode.gate_y - 0.13, diode.strips[1] + 0.08, diode.gate_y + 0.13)
+via(diode.strips[1], AMP_N_Y + 1.0, "Metal1", "Metal2")
+vwire("Metal2", diode.strips[1], AMP_N_Y + 1.0, 0.62)
+hwire("Metal2", diode.strips[1], bias_ibias, 0.62)
 via(bias_ibias, 0.62, "Metal1", "Metal2")
-diode.tap([diode.strips[0]], 1.0)
-vwire("Metal2", bias_ibias, 0.62, AMP_N_Y + 1.0)
-hwire("Metal2", bias_ibias, diode.strips[0], AMP_N_Y + 1.0)
-label("Metal2", diode.strips[0], AMP_N_Y + 1.0, "ibias")
+label("Metal2", diode.strips[1], AMP_N_Y + 1.0, "ibias")
+
+# old diode site: substrate tie for the enable inverter
+pcell("ptap1", anchor + 0.5, AMP_N_Y, w="1u", l="2u")
+vwire("Metal1", anchor + 1.0, -0.2, AMP_N_Y + 1.0, 0.5)
 
 # enable inverter and plate-bias header
-invert_n = Mos("nmos", diode.right + 3.0, AMP_N_Y, INVERT_N, "above")
-invert_p = Mos("pmos", diode.right + 3.0, AMP_P_Y, INVERT_P, "below")
-header = Mos("pmos", diode.right + 5.0, AMP_P_Y, HEADER, "below")
 invert_n.extend([invert_n.strips[0]], -0.2)
 invert_p.extend([invert_p.strips[0]], AMP_TAP + 0.5)
 header.extend([header.strips[0]], AMP_TAP + 0.5)
@@ -552,5 +519,4 @@ box("TopMetal1", bypass[0] + 0.5, bypass[1] - 3.2, bypass[0] + 2.5, bypass[1] + 
 via(island_x, bypass[1] - 2.2, "Metal4", "TopMetal1")
 hwire("Metal4", (vhalf_x + bottom_x + 0.25) / 2, island_x, bypass[1] - 2.2)
 
-os.makedirs("build/gds", exist_ok=True)
-layout.write("build/gds/xo_core.gds")
+canvas.write()
