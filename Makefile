@@ -15,9 +15,10 @@ test: unit layout extract signoff
 unit:
 	python3 tests/run_unit.py
 
-# drawn core into build/gds/xo_core.gds
+# every drawn cell into build/gds/CELL.gds
+DRAWN := xo_core ref_filter
 layout:
-	$(KLAYOUT) -r layout/xo_core.py
+	@for cell in $(DRAWN); do echo "layout/$$cell.py"; $(KLAYOUT) -r layout/$$cell.py || exit 1; done
 
 # Magic's extraction of the drawn core, with each transistor's fingers as one instance
 # of ng fingers, as the schematic has them; every capacitor is kept

@@ -1,5 +1,12 @@
 LDO output noise at 100 kHz, chain from the bandgap, core enabled
 
+* The other blocks come from their files, because a configuration that supplies the
+* filter alone still needs them.
+.include spice/bandgap.spice
+.include spice/ref_filter.spice
+.include spice/ldo.spice
+.include spice/xo_core.spice
+
 * SUPPLIES
 vsupply vdd_source 0 dc {vdd} ac 1
 rsupply vdd_source vdd 0.5
@@ -30,12 +37,9 @@ xwire_bias_core ibias_core 0 cparasitic c=40f
 op
 
 * REGULATOR OUTPUT
-noise v(vreg) vsupply lin 1 100k 100k 1
+noise v(vreg) vsupply lin 1 100k 100k
 setplot noise1
 let total = onoise_spectrum
-let pair = onoise_n.xldo.xinput_fb.nsg13_hv_pmos^2 + onoise_n.xldo.xinput_ref.nsg13_hv_pmos^2
-let sinks = onoise_n.xldo.xsink_fb.nsg13_hv_nmos^2 + onoise_n.xldo.xsink_ref.nsg13_hv_nmos^2
-let loads = onoise_n.xldo.xload_fb.nsg13_hv_pmos^2 + onoise_n.xldo.xload_ref.nsg13_hv_pmos^2
 let vn_100k_nv = 1e9*total
 print vn_100k_nv
 
@@ -44,19 +48,18 @@ print vn_100k_nv
 noise v(vfilt) vsupply lin 1 100k 100k
 let chain = onoise_spectrum^2
 
-* LARGEST CONTRIBUTORS
+* SHARES
+* The LDO's own share is the total less the reference chain, not a sum over named
+* devices, because the LDO's extraction renumbers its devices and a missing vector is
+* an ngspice error. On the schematic the error amplifier made nearly all of it, with
+* 0.1 to 0.2% left for the pass device, the bleeder and the core.
 let total = noise1.total
-let rest = total^2 - chain - noise1.pair - noise1.sinks - noise1.loads
+let own = total^2 - chain
 let reference_chain_nv = 1e9*sqrt(chain)
 let reference_chain_pct = 100*chain/total^2
-let input_pair_nv = 1e9*sqrt(noise1.pair)
-let input_pair_pct = 100*noise1.pair/total^2
-let folding_sinks_nv = 1e9*sqrt(noise1.sinks)
-let folding_sinks_pct = 100*noise1.sinks/total^2
-let mirror_loads_nv = 1e9*sqrt(noise1.loads)
-let mirror_loads_pct = 100*noise1.loads/total^2
-let rest_pct = 100*rest/total^2
-print reference_chain_nv reference_chain_pct input_pair_nv input_pair_pct folding_sinks_nv folding_sinks_pct mirror_loads_nv mirror_loads_pct rest_pct
+let ldo_own_nv = 1e9*sqrt(own)
+let ldo_own_pct = 100*own/total^2
+print reference_chain_nv reference_chain_pct ldo_own_nv ldo_own_pct
 
 * SPECTRUM FOR THE DATASHEET
 noise v(vreg) vsupply dec 10 10 10meg

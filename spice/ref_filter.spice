@@ -1,12 +1,7 @@
 .subckt ref_filter vin vout vss
 
 * RESISTOR
-xr1 vin mid1 vss rhigh w=0.5u l=27.2u   ; six segments, 530 kOhm at 27 C
-xr2 mid1 mid2 vss rhigh w=0.5u l=27.2u
-xr3 mid2 mid3 vss rhigh w=0.5u l=27.2u
-xr4 mid3 mid4 vss rhigh w=0.5u l=27.2u
-xr5 mid4 mid5 vss rhigh w=0.5u l=27.2u
-xr6 mid5 vout vss rhigh w=0.5u l=27.2u
+xr vin vout vss rhigh w=0.5u l=19.87u b=7   ; the PCell's l and b, 530 kOhm at 27 C
 
 * CAPACITOR
 xc1 vout vss cap_cmim w=70.7u l=70.7u   ; four units, 30 pF for a 10 kHz corner

@@ -19,6 +19,27 @@ C0 a b 1.5f
 """
 
 
+UNEQUAL = """* extracted
+.subckt cell a g vss
+X0 a g vss vss sg13_lv_nmos ad=0.2p pd=2u as=0.2p ps=2u w=1u l=0.13u
+X1 vss g a vss sg13_lv_nmos ad=0.6p pd=4u as=0.5p ps=3.5u w=3u l=0.13u
+X2 a g vss vss sg13_lv_nmos ad=0.2p pd=2u as=0.2p ps=2u w=1u l=0.13u
+.ends
+"""
+
+
+def run_script(folder, text):
+    source = Path(folder, "extracted.spice")
+    target = Path(folder, "merged.spice")
+    if text is not None:
+        source.write_text(text)
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "layout" / "merge_fingers.py"), str(source), str(target)],
+        capture_output=True, text=True,
+    )
+    return result, target
+
+
 def transistors(text):
     return [line.split() for line in text.splitlines() if "sg13_lv" in line]
 
@@ -63,14 +84,81 @@ class Merge(unittest.TestCase):
         with self.assertRaises(merge_fingers.MergeError):
             merge_fingers.merge("* empty\n")
 
+    def test_unequal_finger_widths_stay_apart(self):
+        text, fingers, devices = merge_fingers.merge(UNEQUAL)
+        self.assertEqual((fingers, devices), (3, 2))
+        narrow, wide = sorted(transistors(text), key=lambda words: value(words, "w"))
+        self.assertEqual((value(narrow, "ng"), value(wide, "ng")), (2, 1))
+        self.assertAlmostEqual(value(narrow, "w"), 2e-6, delta=1e-12)
+        self.assertAlmostEqual(value(wide, "w"), 3e-6, delta=1e-12)
+        # X1 has a as source, so its as becomes the merged ad on a
+        self.assertAlmostEqual(value(wide, "ad"), 0.5e-12, delta=1e-18)
+        self.assertAlmostEqual(value(wide, "as"), 0.6e-12, delta=1e-18)
+        self.assertAlmostEqual(value(narrow, "ps"), 4e-6, delta=1e-12)
+        merge_fingers.compare(UNEQUAL, text)
+
+    def test_comparison_passes_a_true_merge(self):
+        merge_fingers.compare(NETLIST, merge_fingers.merge(NETLIST)[0])
+
+    def test_comparison_catches_widths_merged_together(self):
+        # what keying on nets, model and length alone gave: two 2u fingers
+        wrong = UNEQUAL.splitlines()[:2] + [
+            "xm0 a g vss vss sg13_lv_nmos w=5u l=0.13u ng=3 as=0.9p ad=1.0p ps=7.5u pd=8u",
+            ".ends",
+        ]
+        with self.assertRaisesRegex(merge_fingers.MergeError, "finger w"):
+            merge_fingers.compare(UNEQUAL, "\n".join(wrong))
+
+    def test_comparison_catches_a_dropped_finger(self):
+        text = merge_fingers.merge(NETLIST)[0]
+        wrong = text.replace("w=4e-06 l=0.13u ng=2", "w=2e-06 l=0.13u ng=1", 1)
+        self.assertNotEqual(text, wrong)
+        with self.assertRaisesRegex(merge_fingers.MergeError, "w 4e-06 extracted, 2e-06 merged"):
+            merge_fingers.compare(NETLIST, wrong)
+
+    def test_comparison_catches_areas_on_the_wrong_net(self):
+        text = merge_fingers.merge(NETLIST)[0]
+        wrong = text.replace("as=9e-13 ad=5e-13", "as=5e-13 ad=9e-13", 1)
+        self.assertNotEqual(text, wrong)
+        with self.assertRaisesRegex(merge_fingers.MergeError, "area"):
+            merge_fingers.compare(NETLIST, wrong)
+
+    def test_comparison_ignores_rounding(self):
+        text = merge_fingers.merge(NETLIST)[0]
+        merge_fingers.compare(NETLIST, text.replace("w=4e-06", "w=4.00001e-06", 1))
+
+    def test_garbled_finger_count_fails(self):
+        text = merge_fingers.merge(NETLIST)[0]
+        with self.assertRaises(merge_fingers.MergeError):
+            merge_fingers.compare(NETLIST, text.replace("ng=2", "ng=two", 1))
+
     def test_missing_file_fails(self):
         with tempfile.TemporaryDirectory() as folder:
-            result = subprocess.run(
-                [sys.executable, str(ROOT / "layout" / "merge_fingers.py"), str(Path(folder, "none.spice")), str(Path(folder, "out.spice"))],
-                capture_output=True, text=True,
-            )
+            result, target = run_script(folder, None)
+            self.assertFalse(target.exists())
         self.assertEqual(result.returncode, 1)
         self.assertIn("missing", result.stderr)
+
+    def test_garbled_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            result, target = run_script(folder, NETLIST.replace("ps=3u", "ps3u"))
+            self.assertFalse(target.exists())
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("line 3: 'ps3u' is not a parameter", result.stderr)
+
+    def test_empty_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            result, target = run_script(folder, "")
+            self.assertFalse(target.exists())
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("no .subckt", result.stderr)
+
+    def test_script_writes_the_merge(self):
+        with tempfile.TemporaryDirectory() as folder:
+            result, target = run_script(folder, UNEQUAL)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertIn("3 fingers as 2 transistors", result.stdout)
+            self.assertEqual(len(transistors(target.read_text())), 2)
 
 
 if __name__ == "__main__":
