@@ -40,6 +40,13 @@ vtest_xo drive_xo 0 dc 0 ac 1 portnum 2 z0 50
 ccouple_xi drive_xi xi 1
 ccouple_xo drive_xo xo 1
 
+* CONVERGENCE
+* Every code's analysis finds its own operating point. In one mismatch sample the chain's
+* gmin and source stepping both failed at one code, and the transient fallback left vreg
+* at 0.68 V, which moved c_xi by 1.3 LSB. 1 TOhm from every node to ground lets the
+* stepping converge and draws 1 pA a volt.
+.option rshunt=1e12
+
 .control
 op
 let vd = v(vddd)
@@ -73,6 +80,10 @@ repeat 64
   set c_xi = "$&c"
   let c = imag(y_2_2)/$w
   set c_xo = "$&c"
+  let c_pin_xi = imag(y_1_1 + y_1_2)/$w
+  let c_pin_xo = imag(y_2_2 + y_1_2)/$w
+  let c = c_pin_xi*c_pin_xo/(c_pin_xi + c_pin_xo) - imag(y_1_2)/$w
+  set c_load = "$&c"
 
   if $code = 0
     set first_xi = $c_xi
@@ -81,6 +92,9 @@ repeat 64
     set low_xi = 1
     set high_xo = -1
     set low_xo = 1
+    set first_load = $c_load
+    set high_load = -1
+    set low_load = 1
   else
     let step = $c_xi - $last_xi
     if step > $high_xi
@@ -96,9 +110,17 @@ repeat 64
     if step < $low_xo
       set low_xo = "$&step"
     end
+    let step = $c_load - $last_load
+    if step > $high_load
+      set high_load = "$&step"
+    end
+    if step < $low_load
+      set low_load = "$&step"
+    end
   end
   set last_xi = $c_xi
   set last_xo = $c_xo
+  set last_load = $c_load
   let next = $code + 1
   set code = "$&next"
 end
@@ -112,6 +134,17 @@ let dnl[1] = abs($low_xi/lsb_xi - 1)
 let dnl[2] = abs($high_xo/lsb_xo - 1)
 let dnl[3] = abs($low_xo/lsb_xo - 1)
 let worst = vecmax(dnl)
+
+* LOAD THAT THE CRYSTAL SEES
+* Each pin's capacitance to vss in series, plus the mutual capacitance between the pins.
+* The amplifier's transconductance stands only in y_2_1, so y_1_2 gives the mutual part.
+let lsb_load = ($last_load - $first_load)/63
+let dnl_load = vector(2)
+let dnl_load[0] = abs($high_load/lsb_load - 1)
+let dnl_load[1] = abs($low_load/lsb_load - 1)
+let worst_load = vecmax(dnl_load)
+let c0_load = $first_load*1e12
+let c63_load = $last_load*1e12
 let c0_xi = $first_xi*1e12
 let c63_xi = $last_xi*1e12
 let c0_xo = $first_xo*1e12
@@ -119,6 +152,9 @@ let c63_xo = $last_xo*1e12
 let lsb_xi_ff = lsb_xi*1e15
 let lsb_xo_ff = lsb_xo*1e15
 echo "dnl_max_lsb = $&worst"
+echo "dnl_load_max_lsb = $&worst_load"
+echo "c_code0_pf_load = $&c0_load"
+echo "c_code63_pf_load = $&c63_load"
 echo "c_code0_pf_xi = $&c0_xi"
 echo "c_code63_pf_xi = $&c63_xi"
 echo "c_code0_pf_xo = $&c0_xo"

@@ -4,11 +4,11 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import Canvas, Mos as KitMos, um  # noqa: E402
+from draw import LAYERS, Canvas, Mos as KitMos, um  # noqa: E402
 
 # SIZES
 # Device values as in spice/xo_core.spice, xo_amp.spice and xo_cap_array.spice.
-UNIT = 9.65                    # array unit cap_cmim
+UNIT = 9.56                    # array unit cap_cmim
 PITCH = 11.45                  # unit site, 0.6 um between the 10.85 um bottom plates (Mn.f)
 CHANNEL = 12.6                 # bus channel on the axis, for the two centre columns
 BUS_WIDTH = {3: 1.5, 4: 1.86, 5: 1.96}  # big bits' column buses, widened to their share of residual
@@ -16,8 +16,8 @@ SWITCH_FINGER = 1.75           # switch finger, two a unit
 SWITCH_LENGTH = 0.13
 HOLD = (0.5, 0.5)              # hold PMOS w, l
 PLATE_RESISTOR = (46.16, 1)    # rhigh l, b: 93 um unbent
-FIXED_IN = (68.0, 37.04)       # two pieces on xi, cap_cmim w, l
-FIXED_OUT = (68.0, 45.25)      # two pieces on xo
+FIXED_IN = (68.0, 37.55)       # two pieces on xi, cap_cmim w, l
+FIXED_OUT = (68.0, 45.68)      # two pieces on xo
 COUPLE = (67.5, 49.33)         # 5 pF, xi to the NMOS gate
 BYPASS = (68.0, 19.06)         # vhalf
 AMP_N = (128.0, 0.5, 64)       # w, l, ng
@@ -95,15 +95,21 @@ def nets_in(pin, column):
                   key=lambda item: -1 if item == "fixed" else item, reverse=True)
 
 
+# Channel lines from the axis outwards, each half alike: the column's own pin ("near")
+# and the other pin ("far"). Every bus has the other pin's buses or vss beside it, never
+# its own pin's, because a neighbour on the same pin couples the two bits and makes the
+# small bits heavy. The same bit of the two pins always has a vss line between, the
+# grounded centre unit's bus at 3.5 being one.
+CHANNEL_LINES = {("near", 2): 0.8, ("far", 1): 1.7, ("near", 0): 2.6, ("far", "fixed"): 3.5,
+                 ("near", 1): 4.4, ("far", 2): 5.3}
+
+
 def track_x(pin, net, column):
     # The centre columns hold eight nets a side. Their buses run in a channel on the axis,
-    # not under the units, so that no small-bit plate lies over five other buses. Each
-    # channel half holds one pin's buses beside the axis and the other's beyond a vss
-    # shield, so the two pins' buses stay at least 1 um apart.
+    # not under the units, so that no small-bit plate lies over five other buses.
     if column in (7, 8):
-        first = (pin == "xi") == (column == 7)
-        index = nets_in(pin, column).index(net)
-        offset = (0.5 if first else 4.3) + 0.8 * index
+        side = "near" if (pin == "xi") == (column == 7) else "far"
+        offset = CHANNEL_LINES[(side, net)]
         return -offset if column == 7 else offset
     centre = site_x(column) + PITCH / 2
     spread = BUS_WIDTH.get(net, 0.2) / 2 + 0.65
@@ -112,7 +118,7 @@ def track_x(pin, net, column):
 
 def shield_x(column):
     if column in (7, 8):
-        return -3.2 if column == 7 else 3.2
+        return -CHANNEL_LINES[("far", "fixed")] if column == 7 else CHANNEL_LINES[("far", "fixed")]
     return site_x(column) + PITCH / 2
 
 
@@ -156,7 +162,7 @@ for (pin, net, x), (low, high) in tracks.items():
 for column in range(16):
     if column == 8:
         continue
-    for x in ([shield_x(7), shield_x(8)] if column == 7 else [shield_x(column)]):
+    for x in ([shield_x(7), 0.0, shield_x(8)] if column == 7 else [shield_x(column)]):
         vwire("Metal4", x, SHIELD_Y, site_y(8) + PITCH / 2, 0.3)
         via(x, SHIELD_Y, "Metal4", "Metal5")
         via(x, site_y(8) + PITCH / 2, "Metal4", "Metal5")
@@ -265,8 +271,12 @@ via(0.0, SWITCH_Y - 1.7, "Metal1", "Metal2")
 vwire("Metal2", 0.0, SWITCH_Y - 1.7, VHALF_Y)
 
 for (pin, bit), xs in collectors.items():
-    xs = xs + [x for (track_pin, net, x) in tracks if track_pin == pin and net == bit]
-    hwire("Metal2", min(xs), max(xs), COLLECTOR_Y[(pin, bit)])
+    xs = sorted(xs + [x for (track_pin, net, x) in tracks if track_pin == pin and net == bit])
+    hwire("Metal2", xs[0], xs[-1], COLLECTOR_Y[(pin, bit)])
+    # vias closer than a pad and a space would leave a notch in the line
+    for left, right in zip(xs, xs[1:]):
+        if right - left < 0.8:
+            hwire("Metal2", left, right, COLLECTOR_Y[(pin, bit)], 0.38)
 
 # switch rail, code lines and vhalf
 for sign in (1, -1):
@@ -436,7 +446,6 @@ pcell("ntap1", WELL[0] + 0.4, AMP_TAP, w=um(WELL[1] - WELL[0] - 0.8), l="1u")
 hwire("Metal1", WELL[0] + 0.4, WELL[1] - 0.4, AMP_TAP + 0.5, 0.8)
 box("NWell", WELL[0], AMP_P_Y - 0.31, WELL[1], AMP_TAP + 1.3)
 label("Metal1", 0.0, AMP_TAP + 0.5, "vreg")
-label("Metal1", 0.0, AMP_RAIL + 0.5, "vss")
 hwire("Metal1", -VSS_X, VSS_X + 2.0, -0.2)
 for x in (row_left + 0.3, row_right - 0.3):
     vwire("Metal1", x, -0.2, AMP_RAIL + 0.5)
@@ -518,5 +527,44 @@ island_x = bypass[0] + 1.5
 box("TopMetal1", bypass[0] + 0.5, bypass[1] - 3.2, bypass[0] + 2.5, bypass[1] + 1.0)
 via(island_x, bypass[1] - 2.2, "Metal4", "TopMetal1")
 hwire("Metal4", (vhalf_x + bottom_x + 0.25) / 2, island_x, bypass[1] - 2.2)
+
+# VSS RETURN
+# Resistance between the switches' sources is in series with the load, and the
+# capacitance-only extraction cannot see it. Both switch rails and the amplifier's tap
+# rail therefore reach a Metal5 band on the dummy ring through multi-cut stacks wherever
+# the lower metals leave room, and the pin is the ring's TopMetal1.
+def free_spans(y1, y2, x1, x2, margin=0.25, layers=("Metal2", "Metal3", "Metal4")):
+    window = pya.DBox(x1 - margin, y1 - margin, x2 + margin, y2 + margin)
+    taken = []
+    for name in layers:
+        index = layout.layer(*LAYERS[name])
+        for shape in core.begin_shapes_rec_touching(index, window).each():
+            bounds = shape.shape().dbbox().transformed(shape.dtrans())
+            if bounds.top > window.bottom and bounds.bottom < window.top:
+                taken.append((bounds.left - margin, bounds.right + margin))
+    spans, start = [], x1
+    for left, right in sorted(taken):
+        if left > start:
+            spans.append((start, min(left, x2)))
+        start = max(start, right)
+    if start < x2:
+        spans.append((start, x2))
+    return [(left, right) for left, right in spans if right - left >= 1.0]
+
+
+rail_y = SWITCH_RAIL + 0.5
+band_top = GRID_Y + 0.5
+box("Metal5", site_x(-1) + 0.3, rail_y - 0.4, site_x(17) - 0.3, band_top)
+for sign in (1, -1):
+    for left, right in free_spans(rail_y - 0.4, rail_y + 0.4, RAIL_GAP + 0.4, site_x(17) - 0.8):
+        x1, x2 = (left, right) if sign > 0 else (-right, -left)
+        via_array(x1, rail_y - 0.4, x2, rail_y + 0.4, "Metal1", "Metal5")
+
+STRAPS = (-24.0, -12.0, 12.0, 24.0)
+for x in STRAPS:
+    box("Metal1", x - 1.5, -0.6, x + 1.5, AMP_RAIL + 0.9)
+    via_array(x - 1.5, -0.6, x + 1.5, 0.2, "Metal1", "Metal5")
+    box("Metal5", x - 1.5, -0.6, x + 1.5, rail_y)
+label("TopMetal1", site_x(-1) + PITCH / 2, site_y(-1) + PITCH / 2, "vss")
 
 canvas.write()

@@ -20,10 +20,10 @@ xarray_out xo code0 code1 code2 code3 code4 code5 vhalf vss
 + xarray_out_plate0 xarray_out_plate1 xarray_out_plate2 xarray_out_plate3 xarray_out_plate4 xarray_out_plate5 xo_cap_array
 
 * FIXED LOAD
-xfixed_in0 xi vss cap_cmim w=68u l=37.04u ; with the pin and the drawn wiring, 11.9 pF at code 0
-xfixed_in1 xi vss cap_cmim w=68u l=37.04u
-xfixed_out0 xo vss cap_cmim w=68u l=45.25u
-xfixed_out1 xo vss cap_cmim w=68u l=45.25u
+xfixed_in0 xi vss cap_cmim w=68u l=37.55u ; with the pin and the drawn wiring, 12.0 pF at code 0
+xfixed_in1 xi vss cap_cmim w=68u l=37.55u
+xfixed_out0 xo vss cap_cmim w=68u l=45.68u
+xfixed_out1 xo vss cap_cmim w=68u l=45.68u
 
 * PLATE BIAS
 xheader divider_top en_b vreg vreg sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; off with en low
