@@ -420,6 +420,64 @@ Core layout and extraction
   was low, so a clk_xo that stopped with the gate open would have hung it.
   The time-out now has priority.
 
+Core layout repairs
+-------------------
+
+The review of the signed-off macro (B1 to B6) led to a redrawn core. Figures
+below are from ``signoff sim signoff/luaxo.toml array_dnl --corner tt
+--samples 0`` or core_ac at slow_cold on the merged extraction, with the
+commit named.
+
+- The amplifier's positions now follow its finger counts. Its first LVS run
+  failed because the gate-off device's source strip ended short of the
+  shortened ptap rail, and the top cell had lost its vss label when the rail
+  moved. The strip is extended to the rail, and vss is labelled on the
+  ring's TopMetal1, the return's end point.
+- A copy drawn without the ground-return straps, used to find their effect,
+  failed LVS the same way on its missing vss label.
+- Grouping each pin's channel buses in one half of the axis channel, with a
+  vss shield between the halves, put each small bit's bus beside another
+  bus of its own pin. That coupling is in the bit's weight when one bus is
+  switched and the other is not, and a least-squares fit of the 64 codes
+  gave bit 1 at 1.07 and bit 2 at 1.03 of their binary weight (about 1.00
+  and 1.02 before). The nominal DNL rose from 0.129 to 0.234 LSB and the
+  crystal's load DNL read 0.348 LSB. The channel lines are now ordered so
+  that every bus has the other pin's buses or vss beside it, with a vss
+  line on the axis between the two pins' bit 2 buses. The small bits then
+  came out light instead (bit 0 at 0.95, bit 1 at 0.97), the pin DNL read
+  0.349 LSB and the load DNL 0.233 LSB. Neither order brings back the
+  0.13 LSB of the first layout, whose buses lay under the units, and the
+  worst of the two figures stays at 0.35 LSB, inside the 0.5 LSB limits.
+  Not mended further.
+- The new channel order put bit 0's bus via 0.45 um from the plate
+  resistor's via on the same collector line, and the two 0.38 um pads left
+  a 0.07 um notch (M2.b). Vias closer than 0.8 um on a collector are now
+  joined by a pad-wide strip.
+- With the buses moved, the arrays spanned 8.10 pF (xi) and 8.14 pF (xo),
+  more than the 8 pF between 12 and 20 pF. The unit is now 9.56 um and the
+  fixed pieces 37.55 um (xi) and 45.68 um (xo) long, which gave 12.024 to
+  19.979 pF (xi) and 12.009 to 19.994 pF (xo) at tt on commit 0d6df11.
+- One mismatch sample of array_dnl failed its operating point at code 44
+  (gmin and source stepping, then the transient operating point left vreg at
+  0.68 V and 4 mA of supply current), and that code moved c_xi by 1.3 LSB,
+  so the sample read a DNL of 2.35 LSB. The deck now sets ``rshunt`` to
+  1 TOhm, which gives every node a path to ground, and the sample converges
+  to the others' figures.
+- rneg on the redrawn core is 212.7 Ohm at slow_cold and 190.0 Ohm at
+  slow_cold and 105 C (core_ac on commit 0d6df11), the same as before,
+  because the extraction holds capacitance only. The ground-return row
+  carries the metal resistance instead.
+
+Reference filter layout
+-----------------------
+
+- The first drawing put the Via1 pads of the resistor's ends on the rhigh
+  contacts off their centre, and LVS reported that port vin lacked one
+  rhigh end. The pads now sit on the PCell's contact centres.
+- The tap ring at first lay 0.08 um below the capacitor's bottom plate, and
+  keeping it clear grew the cell. The resistor now lies under the array's bottom right unit with the ring's
+  right side under the plates' Metal5 margin, 20,754 um2.
+
 Simulation time
 ---------------
 
