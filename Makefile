@@ -15,10 +15,20 @@ test: unit layout extract signoff
 unit:
 	python3 tests/run_unit.py
 
-# every drawn cell into build/gds/CELL.gds
+# every drawn cell into build/gds/CELL.gds, with each cell's area and the supply chain's
 DRAWN := xo_core ref_filter
+SUPPLY_CHAIN := bandgap ref_filter ldo
+SUPPLY_CHAIN_MAX := 60000
 layout:
-	@for cell in $(DRAWN); do echo "layout/$$cell.py"; $(KLAYOUT) -r layout/$$cell.py || exit 1; done
+	@mkdir -p build/gds
+	@for cell in $(DRAWN); do echo "layout/$$cell.py"; \
+	  $(KLAYOUT) -r layout/$$cell.py > build/gds/$$cell.txt || { cat build/gds/$$cell.txt; exit 1; }; \
+	  cat build/gds/$$cell.txt; done
+	@for cell in $(SUPPLY_CHAIN); do grep -h "^$$cell: .* um2$$" build/gds/$$cell.txt 2>/dev/null \
+	  || echo "$$cell: not drawn"; done | awk -v most=$(SUPPLY_CHAIN_MAX) \
+	  '/ um2$$/ {sum += $$(NF - 1); drawn++} / not drawn$$/ {sub(":", "", $$1); missing = missing " " $$1} \
+	   END {printf "supply chain: %d um2 in %d of 3 cells (at most %d)%s\n", sum, drawn, most, missing ? ", not drawn:" missing : ""; \
+	        exit (sum > most)}'
 
 # Magic's extraction of the drawn core, with each transistor's fingers as one instance
 # of ng fingers, as the schematic has them; every capacitor is kept
@@ -26,7 +36,7 @@ extract: layout
 	signoff extract signoff/xo_core.toml xo_core -D extracted=
 	python3 layout/merge_fingers.py build/extracted/xo_core.spice build/extracted/xo_core.merged.spice
 
-# picture of the drawn core for the documents
+# picture of every drawn cell for the documents
 layout-png: layout
 	$(KLAYOUT) -r layout/render.py
 

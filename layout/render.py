@@ -1,12 +1,14 @@
-# Generates doc/layout.png from build/gds/xo_core.gds (make layout-png).
+# Generates doc/layout.png from build/gds/CELL.gds of every drawn cell (make layout-png).
 import os
 
 import pya
 
-GDS = os.environ.get("RENDER_GDS", "build/gds/xo_core.gds")
+CELLS = os.environ.get("RENDER_CELLS", "xo_core ref_filter bandgap ldo").split()
+FOLDER = os.environ.get("RENDER_FOLDER", "build/gds")
 PNG = os.environ.get("RENDER_PNG", "doc/layout.png")
-WIDTH = int(os.environ.get("RENDER_WIDTH", "1200"))
+WIDTH = int(os.environ.get("RENDER_WIDTH", "1600"))
 WINDOW = os.environ.get("RENDER_WINDOW", "")       # x1,y1,x2,y2 in um, for a close look
+GAP = 15.0                                         # um between the cells
 
 # layer, colour, dither pattern
 STYLE = [
@@ -24,8 +26,31 @@ STYLE = [
     ((134, 0), 0xff6000, 13),    # TopMetal2
 ]
 
+# SHEET
+# The cells stand in one row, bottom-aligned, in the order given, at one scale.
+sheet = pya.Layout()
+sheet.dbu = 0.001
+top = sheet.create_cell("sheet")
+x = 0.0
+for name in CELLS:
+    path = os.path.join(FOLDER, name + ".gds")
+    if not os.path.isfile(path):
+        raise RuntimeError("%s is missing; run make layout first" % path)
+    source = pya.Layout()
+    source.read(path)
+    cell = source.cell(name)
+    if cell is None:
+        raise RuntimeError("%s has no cell %s" % (path, name))
+    copy = sheet.create_cell(name)
+    copy.copy_tree(cell)
+    box = copy.dbbox()
+    top.insert(pya.DCellInstArray(copy.cell_index(), pya.DTrans(x - box.left, -box.bottom)))
+    print("render: %s at x = %.1f um, %.1f by %.1f um" % (name, x, box.width(), box.height()))
+    x += box.width() + GAP
+
+# PICTURE
 view = pya.LayoutView()
-view.load_layout(GDS, True)
+view.show_layout(sheet, False)
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
@@ -37,10 +62,12 @@ for (layer, datatype), colour, dither in STYLE:
     node.frame_color = colour
     node.dither_pattern = dither
     view.insert_layer(view.end_layers(), node)
+view.select_cell(top.cell_index(), 0)
 view.max_hier()
 if WINDOW:
     box = pya.DBox(*[float(value) for value in WINDOW.split(",")])
 else:
-    box = view.active_cellview().cell.dbbox().enlarged(2.0, 2.0)
+    box = top.dbbox().enlarged(2.0, 2.0)
 height = int(WIDTH * box.height() / box.width())
 view.save_image_with_options(PNG, WIDTH, height, 0, 1, 0, box, False)
+print("render: %s, %d by %d pixels" % (PNG, WIDTH, height))
