@@ -47,6 +47,11 @@ ccouple_xo drive_xo xo 1
 * stepping converge and draws 1 pA a volt.
 .option rshunt=1e12
 
+* At fs_cold one code's gmin and source stepping failed too, and the transient fallback
+* left the filtered reference at 0.65 V. A nodeset at the regulated level on the filter
+* output and vreg starts every operating point in the right state.
+.nodeset v(xluaxo.vfilt)=1.2 v(xluaxo.vreg)=1.2
+
 .control
 op
 let vd = v(vddd)
