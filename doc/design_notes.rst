@@ -463,6 +463,12 @@ commit named.
   so the sample read a DNL of 2.35 LSB. The deck now sets ``rshunt`` to
   1 TOhm, which gives every node a path to ground, and the sample converges
   to the others' figures.
+- At the fs_cold crossing one code's gmin and source stepping failed again,
+  and the transient fallback left the filtered reference at 0.65 V, which
+  read as a DNL of 2.71 LSB (``make crossings`` on commit 0d6df11). The
+  operating points now start from a nodeset of 1.2 V on the filter output
+  and vreg. The same deck then ran every code without stepping failures and
+  gave 0.344 LSB, in 44 s against 43 s.
 - rneg on the redrawn core is 212.7 Ohm at slow_cold and 190.0 Ohm at
   slow_cold and 105 C (core_ac on commit 0d6df11), the same as before,
   because the extraction holds capacitance only. The ground-return row
