@@ -468,7 +468,7 @@ commit named.
   read as a DNL of 2.71 LSB (``make crossings`` on commit 0d6df11). The
   operating points now start from a nodeset of 1.2 V on the filter output
   and vreg. The same deck then ran every code without stepping failures and
-  gave 0.344 LSB, in 44 s against 43 s.
+  gave 0.344 LSB in 44 s.
 - rneg on the redrawn core is 212.7 Ohm at slow_cold and 190.0 Ohm at
   slow_cold and 105 C (core_ac on commit 0d6df11), the same as before,
   because the extraction holds capacitance only. The ground-return row
