@@ -1,6 +1,9 @@
 LDO loop gain and phase margin at one load current
 
 .include benches/crystal.spice
+.include spice/bandgap.spice
+.include spice/ref_filter.spice
+.include spice/xo_core.spice
 
 * SUPPLY
 vsupply vdd_source 0 {vdd}

@@ -484,6 +484,43 @@ Reference filter layout
   keeping it clear grew the cell. The resistor now lies under the array's bottom right unit with the ring's
   right side under the plates' Metal5 margin, 20,754 um2.
 
+LDO layout and extraction
+-------------------------
+
+- Single-finger gate straps were under the minimum Metal1 area (M1.d, seven
+  places). Each lone strap is now carried past its finger or joined to its
+  neighbour's.
+- The ring's ptap bars put pSD 0.19 um from the gates of the NMOS band and the
+  pass device, against 0.4 um inside thick oxide (pSD.j1). The band was raised
+  by 0.3 um and the pass row by 0.2 um.
+- The ring's side ptap PCells abutted the bars, so their contacts stood 0.16 um
+  from the bars' (Cnt.b), and Metal1 notched at the corners (M1.b). The sides
+  stop 0.3 um short of each bar, and plain active and Metal1 fill the gap.
+- The thick oxide reached only 0.2 um past the ring's active (TGO.a). The ring
+  moved in and the oxide out.
+- The well ties sat 0.32 um inside their wells, against 0.62 um for a tie in
+  thick oxide (NW.e1). The ties moved in and the pair's well grew, with 2.3 um
+  between the two wells.
+- Metal2 drops 0.3 um wide between 0.38 um via pads left notches (M2.b). The
+  drops are drawn as wide as the pads.
+- The cascode_p drops from the sink and from the PMOS cascodes' strap bridge
+  met their track 0.16 um apart (V2.b). One Metal2 line now runs from the
+  sink's drain to the bridge, with a single via to the track.
+- hold_clamp's drain via left a 0.05 um notch under its gate link (M1.b). The
+  via was raised to overlap the link.
+- The sinks became two fingers each so that they interdigitate ABBA, and the
+  decoupling is written as the eight drawn rows, so schematic and layout have
+  the same fingers. The schematic lost its wire loads.
+- A short of Rc in the schematic alone is refused before simulation once the
+  LDO is drawn, because the extraction no longer matches the schematic. The
+  planted fault therefore shorts Rc in both, which LVS matches and
+  ldo_phase_margin catches (33.8 to 37.5 deg at no load over the three
+  corners, on a scratch configuration).
+- On the extraction ldo_loop gave 61.7, 68.7 and 60.6 deg at no load and
+  110.6, 115.0 and 103.7 deg at 1 mA (tt, slow_cold, fast_hot), against
+  63.2, 70.2 and 62.2 deg and 113.2, 117.1 and 106.5 deg on the schematic
+  (``signoff run signoff/ldo.toml``).
+
 Simulation time
 ---------------
 

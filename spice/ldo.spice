@@ -16,8 +16,8 @@ xinput_ref fold_ref vref tail tail sg13_hv_pmos w=160u l=1u ng=16 as=30.6p ad=27
 xinput_fb fold_fb vfb tail tail sg13_hv_pmos w=160u l=1u ng=16 as=30.6p ad=27.2p ps=186.12u pd=165.44u
 
 * FOLDED CASCODE
-xsink_ref fold_ref ibias vss vss sg13_hv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; long for low gm and noise
-xsink_fb fold_fb ibias vss vss sg13_hv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xsink_ref fold_ref ibias vss vss sg13_hv_nmos w=8u l=8u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u ; long for low gm and noise
+xsink_fb fold_fb ibias vss vss sg13_hv_nmos w=8u l=8u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 xcascode_ref mirror cascode_n fold_ref vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcascode_fb gate cascode_n fold_fb vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xload_ref top_ref mirror vdd vdd sg13_hv_pmos w=8u l=4u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
@@ -43,29 +43,12 @@ xpass vdd gate vreg vss sg13_hv_nmos w=400u l=0.45u ng=40 as=71.4p ad=68p ps=434
 xbleed vreg vss vss rppd w=0.5u l=65u ; 33 kOhm, 36 uA keeps the output pole up at no load
 
 * DECOUPLING
-xdecouple0 vss vreg vss vss sg13_lv_nmos w=40u l=10u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u ; 5 pF
-xdecouple1 vss vreg vss vss sg13_lv_nmos w=40u l=10u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
-xdecouple2 vss vreg vss vss sg13_lv_nmos w=40u l=10u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
-xdecouple3 vss vreg vss vss sg13_lv_nmos w=40u l=10u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
-xdecouple4 vss vreg vss vss sg13_lv_nmos w=40u l=10u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
-xdecouple5 vss vreg vss vss sg13_lv_nmos w=40u l=10u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
-xdecouple6 vss vreg vss vss sg13_lv_nmos w=40u l=10u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
-xdecouple7 vss vreg vss vss sg13_lv_nmos w=40u l=10u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
-xdecouple8 vss vreg vss vss sg13_lv_nmos w=40u l=10u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
-xdecouple9 vss vreg vss vss sg13_lv_nmos w=40u l=10u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
-xdecouple10 vss vreg vss vss sg13_lv_nmos w=40u l=10u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
-xdecouple11 vss vreg vss vss sg13_lv_nmos w=40u l=10u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
-xdecouple12 vss vreg vss vss sg13_lv_nmos w=40u l=10u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
-xdecouple13 vss vreg vss vss sg13_lv_nmos w=40u l=10u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
-xdecouple14 vss vreg vss vss sg13_lv_nmos w=40u l=10u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
-xdecouple15 vss vreg vss vss sg13_lv_nmos w=40u l=10u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
-xdecouple16 vss vreg vss vss sg13_lv_nmos w=40u l=10u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
-xdecouple17 vss vreg vss vss sg13_lv_nmos w=40u l=10u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
-xdecouple18 vss vreg vss vss sg13_lv_nmos w=40u l=10u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
-xdecouple19 vss vreg vss vss sg13_lv_nmos w=40u l=10u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
-
-* WIRING
-xwire_gate gate vss cparasitic c=20f
-xwire_reg vreg vss cparasitic c=60f
-xwire_ref vref vss cparasitic c=10f
+xdecouple0 vss vreg vss vss sg13_lv_nmos w=100u l=10u ng=10 as=20.4p ad=17p ps=124.08u pd=103.4u ; 12.5 pF a row
+xdecouple1 vss vreg vss vss sg13_lv_nmos w=100u l=10u ng=10 as=20.4p ad=17p ps=124.08u pd=103.4u
+xdecouple2 vss vreg vss vss sg13_lv_nmos w=100u l=10u ng=10 as=20.4p ad=17p ps=124.08u pd=103.4u
+xdecouple3 vss vreg vss vss sg13_lv_nmos w=100u l=10u ng=10 as=20.4p ad=17p ps=124.08u pd=103.4u
+xdecouple4 vss vreg vss vss sg13_lv_nmos w=100u l=10u ng=10 as=20.4p ad=17p ps=124.08u pd=103.4u
+xdecouple5 vss vreg vss vss sg13_lv_nmos w=100u l=10u ng=10 as=20.4p ad=17p ps=124.08u pd=103.4u
+xdecouple6 vss vreg vss vss sg13_lv_nmos w=100u l=10u ng=10 as=20.4p ad=17p ps=124.08u pd=103.4u
+xdecouple7 vss vreg vss vss sg13_lv_nmos w=100u l=10u ng=10 as=20.4p ad=17p ps=124.08u pd=103.4u
 .ends ldo
