@@ -16,7 +16,7 @@ unit:
 	python3 tests/run_unit.py
 
 # every drawn cell into build/gds/CELL.gds, with each cell's area and the supply chain's
-DRAWN := xo_core ref_filter ldo
+DRAWN := xo_core ref_filter ldo bandgap
 SUPPLY_CHAIN := bandgap ref_filter ldo
 SUPPLY_CHAIN_MAX := 60000
 layout:
@@ -30,13 +30,17 @@ layout:
 	   END {printf "supply chain: %d um2 in %d of 3 cells (at most %d)%s\n", sum, drawn, most, missing ? ", not drawn:" missing : ""; \
 	        exit (sum > most)}'
 
-# Magic's extraction of the drawn core and LDO, with each transistor's fingers as one instance
-# of ng fingers, as the schematic has them; every capacitor is kept
+# Magic's extraction of the drawn core, LDO and bandgap, with each transistor's fingers as one instance
+# of ng fingers, as the schematic has them; every capacitor is kept. Magic writes no selft
+# on the npn13G2, so the bandgap's gets the schematic's selft=0 back.
 extract: layout
 	signoff extract signoff/xo_core.toml xo_core -D extracted=
 	python3 layout/merge_fingers.py build/extracted/xo_core.spice build/extracted/xo_core.merged.spice
 	signoff extract signoff/ldo.toml ldo -D extracted=
 	python3 layout/merge_fingers.py build/extracted/ldo.spice build/extracted/ldo.merged.spice
+	signoff extract signoff/bandgap.toml bandgap -D extracted=
+	python3 layout/merge_fingers.py build/extracted/bandgap.spice build/extracted/bandgap.merged.spice
+	sed -i 's/ npn13g2 nx=\([0-9]*\)$$/ npn13g2 nx=\1 selft=0/' build/extracted/bandgap.merged.spice
 
 # picture of every drawn cell for the documents
 layout-png: layout

@@ -94,10 +94,15 @@ xrc8 ctat7 vss vss rppd w=0.5u l=120u
 
 * OUTPUT BRANCH
 xmnd follow follow bandgap vss sg13_hv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xr2a bandgap out1 vss rppd w=1u l=90.1u
-xr2b out1 out2 vss rppd w=1u l=90.1u
-xr2c out2 out3 vss rppd w=1u l=90.1u
-xr2d out3 nc3 vss rppd w=1u l=90.1u
+xr2a bandgap out1 vss rppd w=1u l=40u
+xr2b out1 out2 vss rppd w=1u l=40u
+xr2c out2 out3 vss rppd w=1u l=40u
+xr2d out3 out4 vss rppd w=1u l=40u
+xr2e out4 out5 vss rppd w=1u l=40u
+xr2f out5 out6 vss rppd w=1u l=40u
+xr2g out6 out7 vss rppd w=1u l=40u
+xr2h out7 out8 vss rppd w=1u l=40u
+xr2i out8 nc3 vss rppd w=1u l=40u
 xq3_0 nc3 nc3 vss vss npn13G2 Nx=1 selft=0
 xq3_1 nc3 nc3 vss vss npn13G2 Nx=1 selft=0
 
@@ -113,10 +118,15 @@ xcnoise2 nc3 bandgap nc3 nc3 sg13_hv_pmos w=720u l=9.9u ng=72 as=139.8p ad=136.8
 * Its load is a copy of the output branch. It then carries the current of xmnd
 * and cancels the gate-source voltage of xmnd.
 xmnf vdd follow vref vss sg13_hv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xr2e vref out4 vss rppd w=1u l=90.1u
-xr2f out4 out5 vss rppd w=1u l=90.1u
-xr2g out5 out6 vss rppd w=1u l=90.1u
-xr2h out6 nc4 vss rppd w=1u l=90.1u
+xr4a vref copy1 vss rppd w=1u l=40u
+xr4b copy1 copy2 vss rppd w=1u l=40u
+xr4c copy2 copy3 vss rppd w=1u l=40u
+xr4d copy3 copy4 vss rppd w=1u l=40u
+xr4e copy4 copy5 vss rppd w=1u l=40u
+xr4f copy5 copy6 vss rppd w=1u l=40u
+xr4g copy6 copy7 vss rppd w=1u l=40u
+xr4h copy7 copy8 vss rppd w=1u l=40u
+xr4i copy8 nc4 vss rppd w=1u l=40u
 xq4_0 nc4 nc4 vss vss npn13G2 Nx=1 selft=0
 xq4_1 nc4 nc4 vss vss npn13G2 Nx=1 selft=0
 
@@ -130,11 +140,4 @@ xmsl3 clamp2 clamp2 vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u 
 xmsd kick ngate vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmsk pgate kick vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmsc cascode kick vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; the cascode bias has no current of its own at zero state
-
-* WIRE LOADS
-xwire1 pgate vdd cparasitic c=20f
-xwire2 ngate vss cparasitic c=20f
-xwire3 cascode vdd cparasitic c=10f
-xwire4 follow vss cparasitic c=10f
-xwire5 vref vss cparasitic c=20f
 .ends bandgap
