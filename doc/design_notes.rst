@@ -484,6 +484,42 @@ Reference filter layout
   keeping it clear grew the cell. The resistor now lies under the array's bottom right unit with the ring's
   right side under the plates' Metal5 margin, 20,754 um2.
 
+Bandgap layout and extraction
+-----------------------------
+
+- rppd segments 1.4 um apart left 0.2 um gaps in pSD and EXTBlock, against
+  0.31 um (pSD.b, EXTB.b). At a pitch of 1.2 um (w = 1 um) and 0.8 um
+  (w = 0.5 um) the layers overlap and merge.
+- The sink row's thick-oxide box came 0.2 um from the tie rail's Activ, against
+  0.27 um (TGO.b). The box now ends at the PCells' own oxide edge, 0.28 um
+  away.
+- A thick-oxide box cut below the PCells' oxide left 0.12 um notches between
+  devices, against 0.86 um (TGO.e). The box edge now sits on the PCells' edge.
+- Mirror-row devices of different finger widths, 0.6 um apart, left 0.24 um
+  pSD notches (pSD.b). One pSD box now covers the row and the bias stack.
+- Single-finger gate straps of 0.078 um2 were under the 0.09 um2 minimum
+  (M1.d). Straps are joined across neighbours, and dummy straps are linked to
+  their strips.
+- Two overlapping Via1 sat at a dummy resistor's head (V1.a). It has one via
+  stack now.
+- The ring ties' contact rows met at the ring's corners, and the emitter bars
+  ended at their via centres (CntB.a, CntB.a1, CntB.b2, M1.c1, M2.c1). The
+  contact rows stop short of the corners, and the bars run past the via.
+- LVS split a branch because xmn2's source bus and the run to R1 started at
+  strips 0.6 um apart. The run now starts at xmn2's last strip.
+- LVS found the right-hand NMOS dummies' outer strips floating, past the end
+  of their tie rails. The rails were extended.
+- Magic writes no selft on the npn13G2, so the extraction ran the kit's
+  self-heating against the schematic's selft=0. ``make extract`` adds it
+  back. Without it bandgap_startup barely moved (14.76 against 14.71 us at
+  fast_hot, 14.16 us at slow_cold either way).
+- On the extraction bandgap_startup read 14.71, 14.16 and 14.71 us at tt,
+  slow_cold and fast_hot (``signoff run signoff/bandgap.toml``), and
+  bandgap_startup_hot 18.41 us at slow_cold and 105 C, against 17.66 us on
+  the schematic (``signoff sim``, single corner).
+- The cell came to 34,477 um2, and the supply chain to 70,289 um2 against its
+  60,000 um2 budget. The two hv PMOS noise capacitors take about 17,200 um2.
+
 LDO layout and extraction
 -------------------------
 
