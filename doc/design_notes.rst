@@ -519,6 +519,60 @@ Bandgap layout and extraction
   the schematic (``signoff sim``, single corner).
 - The cell came to 34,477 um2, and the supply chain to 70,289 um2 against its
   60,000 um2 budget. The two hv PMOS noise capacitors take about 17,200 um2.
+- The lv capacitor rows pair about a shared gate strap 0.66 um wide, and each
+  PCell's pSD ends 0.3 um past its active, which left 0.06 um between the two
+  rows' implants against 0.31 um (pSD.b, three places). One pSD box now covers
+  each pair.
+- The top plates of the three MIM units were joined 0.07 um inside the MIM,
+  while the PCell draws its own 0.02 um inside at l = 58 um, which left
+  0.05 um TopMetal1 notches (TM1.b, four places). The join now sits at
+  0.02 um.
+- The bipolar array is now five columns of eight Q2 about the Q1 row, with
+  the capacitor rows beside it, and the resistor array moved 15.3 um right so
+  that R2's and R4's feet pass the last nc2 strap. nc1 climbs in Metal3
+  between the column straps, since the MIM's Metal5 plate covers the array.
+  The cell is 200.25 by 117.22 um, 23,473 um2, and the supply chain
+  59,285 um2 against 60,000 (``signoff run signoff/bandgap.toml``, SIGNOFF
+  PASS).
+- The hv PMOS noise capacitor took about 17,200 of the first cell's
+  34,477 um2. A thin-oxide PMOS (toxo 1.97 nm against 6.95 nm in the kit's
+  model cards) was tried in its place. Across R2 it sits 0.42 to 0.60 V below
+  flat band, so it is depleted and gives 3.38, 2.89 and 4.49 fF/um2 at tt,
+  slow_cold and fast_hot, against 2.28, 2.09 and 2.57 for the hv device (an
+  .ac probe at each corner's operating point). The hv capacitance then needs
+  8,200 to 10,300 um2 of gate, and the cell could not come under 24,000 um2.
+  Turned round (gate on nc3, well on bandgap) it inverts and gives
+  10.8 fF/um2 at tt but 6.2 at slow_cold, where 3,000 um2 gave 63.5 nV/rtHz
+  (bg_noise), and its gate current moved vref by 0.5 mV at tt and 4.7 mV at
+  fast_hot.
+- The noise capacitor is now 4,200 um2 of lv PMOS with its well on nc3 and
+  11,461 um2 of cap_cmim above it and the bipolar array: 31.4, 31.1 and
+  34.3 pF at tt, slow_cold and fast_hot and 37.3 pF at slow_cold and 105 C,
+  against 32.5, 29.8, 36.6 and 35.5 pF before. The MIM is 10% larger with wcs
+  and smaller with bcs, against what the noise at fast_hot and the settling
+  at slow_cold and 105 C need, so the MOS keeps the larger share. Over gate
+  and MIM area the two figures moved along one curve (57.4 nV/rtHz with
+  18.0 us, 54.6 with 18.9 us on the schematic). On the extraction a MIM
+  length of 56 um gave 56.6 nV/rtHz and 18.31 us, 60 um gave 55.5 and
+  18.81 us, and 58 um was kept.
+- On the extraction (``signoff sim signoff/luaxo.toml bg_start`` and
+  ``bg_noise``, tt, slow_cold and fast_hot, nominal devices)
+  bandgap_startup is 14.11, 14.41 and 13.71 us, bandgap_startup_hot 16.16,
+  18.56 and 13.71 us, the output noise at 100 kHz 52.3, 45.8 and
+  56.1 nV/rtHz and the supply rejection 43.8, 42.9 and 44.6 dB. The
+  schematic with the hv capacitor gave 14.06, 13.46 and 14.16 us, 16.01,
+  17.66 and 14.16 us, 51.8, 47.6 and 54.4 nV/rtHz and 44.7, 43.4 and
+  45.6 dB. bg_start at the ff_wcs crossing, run by hand on the extraction,
+  gave 18.46 us.
+- Over every time point of bg_start at vdd 3.63 V (tt, ss_cold_high and
+  fast_hot, on the extraction) the lv capacitor's gate sits at most 0.604 V
+  from its source, drain and bulk (fast_hot), and its well at most 0.812 V
+  (ss_cold_high). The kit's process specification (SG13G2 Process
+  Specification, section 2.2) allows 1.65 V from gate to source at 125 C, and
+  we keep lv devices within vddd's top of 1.32 V. Its gate current is
+  0.15 nA at tt and 1.4 nA at fast_hot, and moves vref by 0.013 mV at tt
+  (1.198252 to 1.198239 V, operating point), 0.002 mV at slow_cold and
+  0.109 mV at fast_hot.
 
 LDO layout and extraction
 -------------------------

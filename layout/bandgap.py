@@ -6,7 +6,8 @@ from draw import Canvas, Mos, um  # noqa: E402
 
 # SIZES
 # Device values as in spice/bandgap.spice: w, l, fingers.
-NOISE = (120.0, 9.9, 12)       # a row of the noise capacitor, twelve rows for both devices
+NOISE = (70.0, 10.0, 7)        # a row of the lv noise capacitor, six rows for both devices
+MIM = (73.4, 62.1, 58.0)       # cap_cmim w over the MOS rows, w over the bipolars, l of all three
 SEGMENT = (1.0, 40.0)          # rppd w, l of every R1, R2 and R4 segment
 CTAT = (0.5, 120.0)
 KICK = (0.5, 20.0, 59)         # rhigh w, l, b
@@ -64,32 +65,32 @@ def resistor(x, y, size):
 
 
 # NOISE CAPACITOR
-# Twelve rows of twelve fingers in one well on nc3. Rows pair up about a shared gate
-# strap, and a well tie runs below and above every pair. The straps join on a Metal1
-# spine at the left. Each row's strips meet a Metal2 bar, and the bars and ties end on
-# a Metal1 spine at the right.
+# Six rows of seven fingers in one well on nc3, beside the bipolar array. Rows pair up
+# about a shared gate strap, and a well tie runs below and above every pair. The straps
+# join on a Metal1 spine at the left. Each row's strips meet a Metal2 bar, and the bars
+# and ties end on a Metal1 spine at the right.
 CAP_X = 1.2
-CAP_Y = 1.0
+CAP_Y = 0.62
 FINGER = NOISE[0] / NOISE[2]
 TIE = 0.5                      # well tie strip
 TIE_GAP = 0.7                  # tie to the rows' active, clear of their pSD
 ROW_PAIR = 2 * FINGER + 0.66 + TIE + 2 * TIE_GAP
 CAP_SPINE = 0.5
 cap_rows = []
-for pair in range(6):
+for pair in range(3):
     lower = CAP_Y + TIE + TIE_GAP + pair * ROW_PAIR
-    cap_rows.append(Mos(canvas, "pmosHV", CAP_X, lower, NOISE, "above"))
-    cap_rows.append(Mos(canvas, "pmosHV", CAP_X, lower + FINGER + 0.66, NOISE, "below"))
+    cap_rows.append(Mos(canvas, "pmos", CAP_X, lower, NOISE, "above"))
+    cap_rows.append(Mos(canvas, "pmos", CAP_X, lower + FINGER + 0.66, NOISE, "below"))
+    box("pSD", CAP_X - 0.18, lower - 0.3, cap_rows[-1].right + 0.18, lower + 2 * FINGER + 0.96)   # one implant over the pair
 CAP_TOP = cap_rows[-1].y + FINGER + TIE_GAP + TIE
 CAP_RIGHT = cap_rows[0].right
 CAP_EAST = CAP_RIGHT + 0.6     # nc3 spine
 
-for pair in range(7):
+for pair in range(4):
     low = CAP_Y + pair * ROW_PAIR
     well_tie(CAP_X - 0.2, low, CAP_RIGHT + 0.2, low + TIE)
     hwire("Metal1", CAP_RIGHT, CAP_EAST, low + TIE / 2, 0.3)
 box("NWell", CAP_X - 0.82, CAP_Y - 0.62, CAP_RIGHT + 0.82, CAP_TOP + 0.62)
-box("ThickGateOx", CAP_X - 0.62, CAP_Y - 0.4, CAP_RIGHT + 0.62, CAP_TOP + 0.4)
 vwire("Metal1", CAP_EAST, CAP_Y + TIE / 2, CAP_TOP - TIE / 2, 0.4)
 
 for row in cap_rows[::2]:
@@ -102,20 +103,22 @@ for row in cap_rows:
     via(CAP_EAST, row.y + FINGER / 2, "Metal1", "Metal2")
 
 # BIPOLAR ARRAY
-# Forty Q2 of ten emitters in two columns with the Q1 row at the centre, inside a ring
-# of dummies. Neighbouring devices share their substrate rings. Each collector meets
-# its base in Metal1 at the device's right end, with the via above the emitter bar.
-NPN_X = 137.0                  # first emitter of the bottom left device
-NPN_Y = 3.33
+# Forty Q2 of ten emitters in five columns of eight with the Q1 row at the centre,
+# inside a ring of dummies. Neighbouring devices share their substrate rings. Each
+# collector meets its base in Metal1 at the device's right end, with the via above the
+# emitter bar.
+NPN_X = CAP_RIGHT + 10.8       # first emitter of the bottom left device, 1 um clear of the well
+NPN_Y = 3.13
 NPN_PITCH_X = 22.45            # ten-emitter device, rings shared
 NPN_PITCH_Y = 6.21
 SMALL_PITCH = 5.8              # single-emitter device, rings shared
-ROWS = 23                      # twenty Q2 rows, the centre row and two dummy rows
-CENTRE_ROW = 11
+COLUMNS = 5
+ROWS = 11                      # eight Q2 rows, the centre row and two dummy rows
+CENTRE_ROW = 5
 CENTRE_ORDER = ["nc4", "nc3", "nc1", "vss", "nc1", "nc3", "nc4"]
 DIODE_VIA = 2.2                # collector and base via, above the emitter bar
 TRACKS = {"nc1": 2.2, "nc3": -2.1, "nc4": 3.6}   # Metal4 in the centre row
-RIGHT_EDGE = NPN_PITCH_X + 19.8
+RIGHT_EDGE = (COLUMNS - 1) * NPN_PITCH_X + 19.8
 CENTRE_X = NPN_X + (RIGHT_EDGE - 3.15) / 2
 SIDES = (NPN_X - SMALL_PITCH, NPN_X + RIGHT_EDGE + 2.65)
 CENTRE_Y = NPN_Y + CENTRE_ROW * NPN_PITCH_Y
@@ -152,7 +155,7 @@ for row in range(ROWS):
             box("Activ", left, y - 3.13, right, y + 3.58)
             box("pSD", left, y - 3.33, right, y + 3.78)
     else:
-        for column in range(2):
+        for column in range(COLUMNS):
             x = NPN_X + column * NPN_PITCH_X
             canvas.pcell("npn13G2", x, y, Nx=10)
             diode(x, y, 10, "vss" if row in (0, ROWS - 1) else "nc2")
@@ -175,10 +178,10 @@ for y in (RING[1] + 0.25, RING[3] - 0.25):
         canvas.square("Cont", RING[0] + 0.8 + step * 0.36, y, 0.16)
 
 # CTAT RESISTOR
-# Eight segments above the capacitor, in series from branch at the top right to vss at
-# the bottom right, joined head to head at alternate ends.
+# Eight segments above the capacitor rows and the array, in series from branch at the
+# top right to vss at the bottom right, joined head to head at alternate ends.
 CTAT_X = 4.0
-CTAT_Y = 139.6
+CTAT_Y = 70.2
 CTAT_PITCH = 0.8
 ctat_heads = [resistor(CTAT_X, CTAT_Y + index * CTAT_PITCH, CTAT) for index in range(8)]
 for index in range(7):
@@ -191,8 +194,8 @@ for index in range(7):
 # end. R2 and R4 alternate, R1 takes the two centre slots. Each chain runs from its
 # left end and turns at alternate ends: R2's turns in Metal2 on the inner column, R4's
 # in Metal3 on the outer one, R1's head to head.
-ARRAY_X = 141.8
-ARRAY_Y = 145.5
+ARRAY_X = SIDES[1] - 40.1     # right heads over the array's vss side
+ARRAY_Y = 76.1
 ARRAY_PITCH = 1.2
 SLOTS = ["dummy"] + ["r2", "r4"] * 4 + ["r2", "r1", "r1"] + ["r4", "r2"] * 4 + ["r4", "dummy"]
 INNER = 0.9                    # R2 column, off the head
@@ -202,27 +205,27 @@ array_heads = [resistor(ARRAY_X, ARRAY_Y + index * ARRAY_PITCH, SEGMENT) for ind
 # START-UP RESISTOR
 # Turned over so that both ends face the PMOS row.
 KICK_X = 42.5
-KICK_Y = 169.0
+KICK_Y = 99.6
 canvas.pcell("rhigh", KICK_X, KICK_Y, rotation=2, w=um(KICK[0]), l=um(KICK[1]), b=KICK[2])
 kick_ends = [(KICK_X - 0.25, KICK_Y + 0.28), (KICK_X - 40.37, KICK_Y + 0.38)]   # end contacts at this l and b
 
 # SINKS
 # xmn1 in two halves about xmn2, with xmnb on the same gate at the left.
 SINK_X = 46.0
-SINK_Y = 148.6
+SINK_Y = 79.2
 sink_left_dummy, xmnb, sink_a1, sink_b, sink_a2, sink_right_dummy = mos_row(
     "nmosHV", SINK_X, SINK_Y, [SINK_DUMMY, CASCODE_SINK, SINK, SINK_PAIR, SINK, SINK_DUMMY], "below")
 
 # FOLLOWERS
 # xmnd in two halves about xmnf, which shares its sources on vref.
 FOLLOWER_X = 106.0
-FOLLOWER_Y = 161.4
+FOLLOWER_Y = 92.0
 follower_left_dummy, follower_a1, follower_b, follower_a2, follower_right_dummy = mos_row(
     "nmosHV", FOLLOWER_X, FOLLOWER_Y, [FOLLOWER_DUMMY, FOLLOWER, BUFFER, FOLLOWER, FOLLOWER_DUMMY], "below")
 
 # START-UP DEVICES
 STARTUP_X = 50.0
-STARTUP_Y = 163.0
+STARTUP_Y = 93.6
 xmsl1, xmsl2, xmsl3, xmsd, xmsk, xmsc = mos_row(
     "nmosHV", STARTUP_X, STARTUP_Y, [STARTUP, STARTUP, STARTUP, STARTUP_DRAIN, STARTUP, STARTUP], "above", gap=2.0)
 
@@ -236,7 +239,7 @@ box("ThickGateOx", SINK_X - 0.6, FOLLOWER_Y - 0.9, FOLLOWER_X + 28.0, FOLLOWER_Y
 # One well on vdd: the output stacks at the ends, xmp3's halves beside the ABBA mirror,
 # and a dummy at each end.
 MIRROR_X = 2.0
-MIRROR_Y = 174.0
+MIRROR_Y = 104.6
 mirror_left_dummy, xmp4, xmp3a, mirror, xmp3b, xmp5, mirror_right_dummy = mos_row(
     "pmosHV", MIRROR_X, MIRROR_Y,
     [MIRROR_DUMMY, OUTPUT, FOLLOWER_SOURCE, MIRROR, FOLLOWER_SOURCE, OUTPUT, MIRROR_DUMMY], "below")
@@ -245,7 +248,7 @@ RAIL_Y = MIRROR_Y + 11.0       # vdd tie above the row
 
 # the cascode bias stack under the row's left end, in the same well
 BIAS_X = 4.0
-BIAS_Y = 171.0
+BIAS_Y = 101.6
 bias_stack = Mos(canvas, "pmosHV", BIAS_X, BIAS_Y, BIAS_STACK, "below")
 well_tie(MIRROR_X - 0.2, RAIL_Y, MIRROR_RIGHT + 0.2, RAIL_Y + 0.8)
 box("NWell", MIRROR_X - 0.82, MIRROR_Y - 1.0, MIRROR_RIGHT + 0.62, RAIL_Y + 1.42)
@@ -330,11 +333,11 @@ for index in (0, len(SLOTS) - 1):
     box("Metal1", SIDES[1] - 0.15, y - 0.15, right, y + 0.15)
     via(SIDES[1], y, "Metal1", "Metal3")
 vwire("Metal3", SIDES[1], TOP_ROW, array_heads[-1][1][1], 0.6)
-# CTAT foot onto the top row's emitter bar
+# CTAT foot down onto the top row's emitter bar
 foot = ctat_heads[0][1]
-box("Metal2", foot[0], TOP_ROW - 0.785, SIDES[0], TOP_ROW + 0.77)
 box("Metal1", foot[0] - 0.15, foot[1] - 0.15, foot[0] + 0.35, foot[1] + 0.15)
 via(foot[0] + 0.2, foot[1], "Metal1", "Metal2")
+vwire("Metal2", foot[0] + 0.2, TOP_ROW, foot[1])
 for device in (sink_left_dummy, sink_right_dummy):
     device.extend(device.strips, SINK_Y - 1.5)
     link(device, 0)
@@ -343,20 +346,21 @@ for device in (follower_left_dummy, follower_right_dummy):
     link(device, 0)
 for device in (xmsl3, xmsd, xmsk, xmsc):
     device.extend(device.strips[1:], FOLLOWER_Y - 1.5)
-label("Metal3", SIDES[0], 100.0, "vss")
+label("Metal3", SIDES[0], CENTRE_Y, "vss")
 
 # NC2
-# Both column straps of Q2 meet a Metal4 bar over the top dummy row, which climbs at the
-# array's left to R1's foot.
+# The column straps of Q2 meet a Metal4 bar over the top dummy row, which climbs left
+# of the resistor array to R1's foot.
 NC2_Y = TOP_ROW + 1.55
 NC2_X = ARRAY_X - 2.8
-for x in sorted({x for x, _ in npn_vias["nc2"]}):
+nc2_columns = sorted({x for x, _ in npn_vias["nc2"]})
+for x in nc2_columns:
     ys = [y for vx, y in npn_vias["nc2"] if vx == x]
     for y in ys:
         via(x, y, "Metal1", "Metal3")
     vwire("Metal3", x, min(ys), NC2_Y)
     via(x, NC2_Y, "Metal3", "Metal4")
-hwire("Metal4", NC2_X, max(x for x, _ in npn_vias["nc2"]), NC2_Y)
+hwire("Metal4", min(nc2_columns + [NC2_X]), max(nc2_columns + [NC2_X]), NC2_Y)
 r1_foot = array_heads[SLOTS.index("r1") + 1][0]
 box("Metal1", NC2_X, r1_foot[1] - 0.15, r1_foot[0], r1_foot[1] + 0.15)
 via(NC2_X, r1_foot[1], "Metal1", "Metal4")
@@ -364,7 +368,8 @@ vwire("Metal4", NC2_X, NC2_Y, r1_foot[1])
 
 # NC1, NC3 AND NC4
 # Each pair in the centre row shares a Metal4 track. nc3 runs left to the capacitor's
-# spine and right to R2's foot, nc4 right to R4's foot, nc1 up in Metal5 to the sinks.
+# spine and right to R2's foot, nc4 right to R4's foot, and nc1 climbs in Metal3 between
+# the column straps to the sinks, since the MIM's plate takes Metal5 over the array.
 R2_FOOT_X = ARRAY_X + SEGMENT[1] - 1.0
 R4_FOOT_X = ARRAY_X + SEGMENT[1] - 1.8
 NC1_X = CENTRE_X + 1.45
@@ -381,10 +386,29 @@ for slot, x, track in ((len(SLOTS) - 3, R2_FOOT_X, TRACKS["nc3"]), (len(SLOTS) -
     via(x, head[1], "Metal1", "Metal4")
     vwire("Metal4", x, CENTRE_Y + track, head[1])
 NC1_Y = SINK_Y + 2.0
-via(NC1_X, CENTRE_Y + TRACKS["nc1"], "Metal4", "Metal5")
-vwire("Metal5", NC1_X, CENTRE_Y + TRACKS["nc1"], NC1_Y)
-hwire("Metal5", sink_right_dummy.x + 0.2, NC1_X, NC1_Y)
-via(sink_right_dummy.x + 0.2, NC1_Y, "Metal2", "Metal5")
+via(NC1_X, CENTRE_Y + TRACKS["nc1"], "Metal3", "Metal4")
+vwire("Metal3", NC1_X, CENTRE_Y + TRACKS["nc1"], NC1_Y)
+via(NC1_X, NC1_Y, "Metal2", "Metal3")
+hwire("Metal2", sink_right_dummy.x + 0.2, NC1_X, NC1_Y)
+
+# MIM
+# Three cap_cmim units over the MOS rows and the bipolar array, in parallel with the
+# rows. Their Metal5 plates overlap into one on nc3, which takes Via4 from nc3's track.
+# The top plates are joined in TopMetal1 and come down to bandgap's Metal4 at the left.
+MIM_X = CAP_X - 0.25
+MIM_Y = CENTRE_Y - MIM[2] / 2
+mim_x = MIM_X
+for width in (MIM[0], MIM[1], MIM[1]):
+    canvas.pcell("cmim", mim_x, MIM_Y, w=um(width), l=um(MIM[2]))
+    mim_x += width + 0.6
+box("TopMetal1", MIM_X + 0.07, MIM_Y + 0.02, mim_x - 0.67, MIM_Y + MIM[2] - 0.02)
+for x in (CAP_EAST + 20.0, CAP_EAST + 90.0):
+    via(x, CENTRE_Y + TRACKS["nc3"], "Metal4", "Metal5")
+PLATE_X = CAP_SPINE + 0.85
+PLATE_Y = MIM_Y + MIM[2] + 1.4   # Metal5 pad clear of the plate
+box("TopMetal1", PLATE_X - 0.82, MIM_Y + MIM[2] - 2.0, PLATE_X + 0.82, PLATE_Y + 0.82)
+via(PLATE_X, PLATE_Y, "Metal4", "TopMetal1")
+hwire("Metal4", CAP_SPINE, PLATE_X, PLATE_Y)
 
 # RESISTOR ARRAY CHAINS
 chains = {}
@@ -511,7 +535,7 @@ for net, bus_y, slot, x in (("branch", SINK_Y + 4.0, SLOTS.index("r1"), ARRAY_X 
     vwire("Metal3", x, head[1], bus_y)
     via(x, head[1], "Metal1", "Metal3")
     box("Metal1", x, head[1] - 0.15, head[0], head[1] + 0.15)
-label("Metal3", ARRAY_X - 6.4, 155.0, "vref")
+label("Metal3", ARRAY_X - 6.4, FOLLOWER_Y + 1.0, "vref")
 ctat_top = ctat_heads[-1][1]
 CTAT_RISE = sink_a2.strips[2] + 1.2
 box("Metal1", ctat_top[0] - 0.15, ctat_top[1] - 0.15, CTAT_RISE + 0.15, ctat_top[1] + 0.15)

@@ -107,11 +107,18 @@ xq3_0 nc3 nc3 vss vss npn13G2 Nx=1 selft=0
 xq3_1 nc3 nc3 vss vss npn13G2 Nx=1 selft=0
 
 * NOISE CAPACITOR
-* About 34 pF of accumulation-mode PMOS across R2 make a 3 us pole that lowers the
-* output noise at 100 kHz. Across R2 it charges by the PTAT drop alone, and it
-* spreads less over the corners than a MIM. Its size sets vref's settling.
-xcnoise1 nc3 bandgap nc3 nc3 sg13_hv_pmos w=720u l=9.9u ng=72 as=139.8p ad=136.8p ps=767.96u pd=747.36u
-xcnoise2 nc3 bandgap nc3 nc3 sg13_hv_pmos w=720u l=9.9u ng=72 as=139.8p ad=136.8p ps=767.96u pd=747.36u
+* About 31 pF across R2 make a 3 us pole that lowers the output noise at 100 kHz.
+* It charges by R2's PTAT drop alone (0.42 to 0.60 V), far inside the thin oxide's
+* rating, and its well sits on nc3. At that bias the PMOS is depleted and gives
+* 3.4 fF/um2 at 27 C, not its oxide's 17.5, so a MIM above it and the bipolars adds
+* the rest. The MIM is 10% larger with wcs and 10% smaller with bcs, so the MOS keeps
+* the larger share: the noise needs the capacitance at fast_hot, and the start-up at
+* slow_cold and 105 C allows no more.
+xcnoise1 nc3 bandgap nc3 nc3 sg13_lv_pmos w=210u l=10u ng=21 as=44.4p ad=44.4p ps=248.88u pd=248.88u   ; 18.8 of 34.3 pF at fast_hot, the larger share
+xcnoise2 nc3 bandgap nc3 nc3 sg13_lv_pmos w=210u l=10u ng=21 as=44.4p ad=44.4p ps=248.88u pd=248.88u
+xcmim1 bandgap nc3 cap_cmim w=73.4u l=58u   ; over the MOS rows
+xcmim2 bandgap nc3 cap_cmim w=62.1u l=58u   ; over the bipolar array
+xcmim3 bandgap nc3 cap_cmim w=62.1u l=58u
 
 * BUFFER
 * The filter draws up to 2 uA while it charges, so vref is driven by a follower.
