@@ -469,6 +469,14 @@ commit named.
   operating points now start from a nodeset of 1.2 V on the filter output
   and vreg. The same deck then ran every code without stepping failures and
   gave 0.344 LSB in 44 s.
+- The ground-return bench found the xi switches 45.7 to 52.9 Ohm from the vss
+  pin, against 0.5 to 1.8 Ohm for xo's. The free spans for the rail's Metal1
+  to Metal5 stacks were taken on one side and drawn mirrored, and the second
+  side was searched after the first side's stacks had filled the window, so
+  the xi rail had none and returned through about 100 um of Metal1. Each
+  side now finds its own spans before either is drawn. A copy of the script
+  with this fix gave 1.79 Ohm at worst (``python3 benches/ground_return.py``
+  on its GDS).
 - rneg on the redrawn core is 212.7 Ohm at slow_cold and 190.0 Ohm at
   slow_cold and 105 C (core_ac on commit 0d6df11), the same as before,
   because the extraction holds capacitance only. The ground-return row

@@ -555,10 +555,12 @@ def free_spans(y1, y2, x1, x2, margin=0.25, layers=("Metal2", "Metal3", "Metal4"
 rail_y = SWITCH_RAIL + 0.5
 band_top = GRID_Y + 0.5
 box("Metal5", site_x(-1) + 0.3, rail_y - 0.4, site_x(17) - 0.3, band_top)
-for sign in (1, -1):
-    for left, right in free_spans(rail_y - 0.4, rail_y + 0.4, RAIL_GAP + 0.4, site_x(17) - 0.8):
-        x1, x2 = (left, right) if sign > 0 else (-right, -left)
-        via_array(x1, rail_y - 0.4, x2, rail_y + 0.4, "Metal1", "Metal5")
+# both sides' spans are found before either is drawn, or the first side's stacks
+# would fill the second side's window
+spans = [span for x1, x2 in ((RAIL_GAP + 0.4, site_x(17) - 0.8), (-site_x(17) + 0.8, -RAIL_GAP - 0.4))
+         for span in free_spans(rail_y - 0.4, rail_y + 0.4, x1, x2)]
+for left, right in spans:
+    via_array(left, rail_y - 0.4, right, rail_y + 0.4, "Metal1", "Metal5")
 
 STRAPS = (-24.0, -12.0, 12.0, 24.0)
 for x in STRAPS:
