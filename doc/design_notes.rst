@@ -474,9 +474,10 @@ commit named.
   to Metal5 stacks were taken on one side and drawn mirrored, and the second
   side was searched after the first side's stacks had filled the window, so
   the xi rail had none and returned through about 100 um of Metal1. Each
-  side now finds its own spans before either is drawn. A copy of the script
-  with this fix gave 1.79 Ohm at worst (``python3 benches/ground_return.py``
-  on its GDS).
+  side now finds its own spans before either is drawn, and the switches lie
+  0.41 to 1.79 Ohm from the pin at the kit's typical values and up to
+  2.65 Ohm at its high ones (``python3 benches/ground_return.py`` on commit
+  33b4446). Most of the worst switch's loss is in Metal1 near the axis.
 - rneg on the redrawn core is 212.7 Ohm at slow_cold and 190.0 Ohm at
   slow_cold and 105 C (core_ac on commit 0d6df11), the same as before,
   because the extraction holds capacitance only. The ground-return row
