@@ -257,8 +257,8 @@ The macro that met every row of the specification (both configurations
 signed off, CI in 53 minutes on commit 0be18a5) was read again as netlists,
 layout script, RTL, benches and datasheet, by three readers side by side
 (circuits and benches, the drawn core, the trim engine and model), and runs
-were made on copies. B7, B10, B11 and B17 are repaired. The others are open
-and name the part that will cover them.
+were made on copies. B1 to B7, B10, B11 and B17 are repaired. The others are
+open and name the part that will cover them.
 
 .. list-table::
    :header-rows: 1
@@ -279,8 +279,10 @@ and name the part that will cover them.
        upper metals with multi-cut stacks on both sides, and compute the
        metal resistance from every switch source to the vss pin from the
        drawn shapes, at most 2 Ohm.
-     - Open: the core's layout repair, with a ground-return row from the
-       GDS, and rneg on the new extraction
+     - Repaired. Both switch rails reach a Metal5 band on the dummy ring
+       through Metal1 to Metal5 stacks on both sides, with straps from the
+       amplifier's tap rail. The ground_return row (project, from the GDS)
+       and rneg and rneg_hot on the new extraction
    * - B2
      - Each bit's xi and xo buses run 0.24 um apart, so bits 5, 4 and 3 add
        about 254, 107 and 38 fF across the pins, not binary. array_dnl grounds
@@ -290,8 +292,9 @@ and name the part that will cover them.
      - Space the two pins' buses by at least 1 um with a vss line between
        them, and judge the DNL of the series pair of the pins with their
        mutual capacitance to 0.5 LSB.
-     - Open: the core's layout repair and a crystal-load DNL row in
-       array_dnl
+     - Repaired. Each bit's xi and xo buses lie at least 1.3 um apart edge
+       to edge in the layout script's positions, with a vss line between
+       them. The array_load_dnl rows (project, 20 samples and every corner)
    * - B3
      - The planted layout fault joins the plates of bits 4 and 5, so LVS
        fails on a short. A bit 1 site swapped with a bit 2 site keeps every
@@ -300,8 +303,9 @@ and name the part that will cover them.
      - Plant a unit given to the wrong bit without a short, so LVS fails on
        the bits' sizes, and check 2^k units and point symmetry for every pin
        and bit from the GDS, with a site swap as its planted case.
-     - Open: LVS with the new planted fault, and a placement row from the
-       GDS with its own fault
+     - Repaired. The planted fault bit2_unit_on_bit1 (LVS), the
+       array_placement row (project, from the GDS) and the planted fault
+       swap_sites_1_2 that it catches
    * - B4
      - merge_fingers merges by nets, model and length but not finger width,
        so a 1 um and a 3 um device in parallel become two 2 um fingers.
@@ -309,14 +313,15 @@ and name the part that will cover them.
      - Low
      - Finger width in the key, and the per-net sums of w, as, ad, ps and pd
        compared between Magic's netlist and the merged one.
-     - Open: ``make extract`` and a unit test with unequal widths
+     - Repaired. ``make extract`` compares the per-net sums, and the unit
+       tests of merge_fingers include unequal widths
    * - B5
      - The amplifier sits at fixed coordinates that do not follow its finger
        counts, and the 64:1 bias diode is one finger 80 um from the NMOS.
      - Medium, mirror gradient and a fragile script
      - Positions from the finger counts, the diode in the NMOS row between
        dummies, xi to the PMOS gates from both ends.
-     - Open: the core's layout repair, LVS and rneg
+     - Repaired. LVS of xo_core and rneg on the new extraction
    * - B6
      - The routing is not mirrored: xi's whole-column buses are 12.1 um
        longer, and xi's LSB lies 21.0 um from the centre against 13.3 um for
@@ -324,7 +329,7 @@ and name the part that will cover them.
      - Low
      - Both pins' buses end on the same row, and the stubs run from the
        axis outward for each pin.
-     - Open: the core's layout repair and array_dnl
+     - Repaired. array_dnl and array_dnl_corners on the new extraction
    * - B7
      - At vdd 3.63 V the bandgap's start-up pull-up and the LDO's hold
        pull-up, PMOS with their gates on vss, had 3.63 V from gate to
