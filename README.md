@@ -54,9 +54,9 @@ built.
 
 | Block | File | Function |
 |---|---|---|
-| bandgap | spice/bandgap.spice | Self-biased ΔVBE cell on npn13G2 with a low-voltage cascode mirror, clamped start-up branch and follower output, two cascoded PTAT bias currents |
-| ref_filter | spice/ref_filter.spice | rhigh and cap_cmim, 10 kHz |
-| ldo | spice/ldo.spice | Folded-cascode error amplifier, NMOS source follower, series RC compensation, start-up hold, vreg decoupling |
+| bandgap | spice/bandgap.spice, layout/bandgap.py | Self-biased ΔVBE cell on npn13G2 with a low-voltage cascode mirror, clamped start-up branch and follower output, two cascoded PTAT bias currents, drawn |
+| ref_filter | spice/ref_filter.spice, layout/ref_filter.py | rhigh and cap_cmim, 10 kHz, drawn |
+| ldo | spice/ldo.spice, layout/ldo.py | Folded-cascode error amplifier, NMOS source follower, series RC compensation, start-up hold, vreg decoupling, drawn |
 | xo_amp | spice/xo_amp.spice | Complementary Pierce inverter with feedback resistor and enable |
 | xo_cap_array | spice/xo_cap_array.spice | 6-bit binary cap_cmim load array with switches and floating off plates |
 | xo_core | spice/xo_core.spice, layout/xo_core.py | Amplifier, both arrays and the plate-bias divider, drawn |
@@ -97,16 +97,41 @@ The rule holds at the operating point. While the LDO holds its pass gate
 during a ramp at fast_hot, the pass device has more than 3.3 V from drain to
 source for about 3 us (design notes, section LDO).
 
-## Core layout
+## Layout
 
-![Drawn oscillator core](doc/layout.png)
+![Drawn cells: xo_core, ref_filter, bandgap and ldo](doc/layout.png)
 
-layout/xo_core.py draws xo_core from the kit's PCells into
-build/gds/xo_core.gds (`make layout`), and `make extract` takes Magic's
-extraction of it, capacitance only. The core measures 357.1 by 138.8 um
-(49,565 um2).
+Each drawn block has a short KLayout script in layout/ that places the kit's
+PCells into build/gds/CELL.gds (`make layout`), with a few shared functions in
+layout/draw.py. `make extract` takes Magic's extraction of the core, the LDO
+and the bandgap, capacitance only, and the filter uses Magic's own. Every
+bench of the macro simulates the four extractions. Each block also has its own
+configuration (signoff/NAME.toml) with DRC, LVS and its locked row on its
+extraction. `make layout` prints each cell's area and fails if the supply
+chain exceeds its 60,000 um2 budget.
 
-- The 126 array units, 9.65 um cap_cmim squares, sit in a grid of 16
+| Cell | Size (um) | Area (um2) | Budget (um2) |
+|---|---|---|---|
+| xo_core | 357.10 by 138.95 | 49,619 | 50,000 |
+| bandgap | 200.25 by 117.22 | 23,473 | supply chain 60,000 |
+| ref_filter | 144.93 by 143.20 | 20,754 | |
+| ldo | 113.36 by 132.83 | 15,058 | |
+| supply chain | | 59,285 | 60,000 |
+
+- bandgap: the two Q1 sit at the centre of the 40 Q2 with a ring of dummy
+  transistors, R1, R2 and R4 are equal segments interleaved in one
+  orientation, and the mirror is an ABBA row with end dummies. The noise
+  capacitor is thin-oxide PMOS with MIM above it and the bipolar array.
+- ref_filter: the bent rhigh resistor lies in its own tap ring under the
+  corner of the 30 pF MIM array.
+- ldo: the input pair is a common-centroid ABBA row with dummies, the
+  folded-cascode sinks and loads are interdigitated, Rc and Cc lie beside the
+  pass gate, the pass device is fed from both ends, and the decoupling lies
+  under Cc.
+
+### Core
+
+- The 126 array units, 9.56 um cap_cmim squares, sit in a grid of 16
   columns by 8 rows on an 11.45 um pitch, inside a ring of 52 dummy units
   with both plates on vss. The rows run xi, xo, xi, xo, xo, xi, xo, xi from
   the bottom, so the point reflection about the grid centre maps each array onto itself and both share one centroid.
@@ -119,11 +144,21 @@ extraction of it, capacitance only. The core measures 357.1 by 138.8 um
   capacitor under xi's and the vhalf bypass under xo's.
 - Bottom plates drop to Metal4 column buses, drawn wider for bits 5, 4 and 3
   (1.96, 1.86 and 1.5 um) so that the off-state residual of every bit keeps
-  its binary share. The switches sit in a row below the array, ordered by bit
-  from the axis outward, with the plate resistors and holds in the middle.
+  its binary share. Bits 2, 1 and 0 run in a channel on the axis, where every
+  bus has the other pin's buses or vss beside it. Each bit's xi and xo buses
+  have a vss line between them, and both pins' buses end on the same row.
+  The switches sit in a row below the array, ordered by bit from the axis
+  outward for each pin, with the plate resistors and holds in the middle.
+- Both switch rails reach a Metal5 band on the dummy ring through Metal1 to
+  Metal5 stacks, and the ring's TopMetal1 is the vss pin. The ground_return
+  bench computes each switch's metal resistance to the pin from the GDS with
+  the kit's sheet and via values.
+- array_placement reads the GDS back and counts the units off their binary
+  count or their point symmetry about the grid centre, for both pins.
 - The amplifier lies on the axis below, the 120-finger PMOS over the 64-finger
   NMOS with their drains joined in Metal3, between a ptap rail and an ntap
-  rail. The bent rhigh feedback resistor is to its left, and the bias
+  rail. Its positions follow the finger counts, the bias diode sits in the
+  NMOS row between dummies, and xi feeds the PMOS gates from both ends. The bent rhigh feedback resistor is to its left, and the bias
   resistor, bias diode, enable inverter and divider to its right.
 
 Magic writes each finger as a transistor of its own, 454 in all, which made
@@ -350,7 +385,7 @@ The project needs:
 - the IHP SG13G2 kit under `PDK_ROOT`;
 - ngspice 45 with the kit's OSDI models;
 - KLayout with the kit's PCells (0.30.8 was used);
-- Python 3 with NumPy, and matplotlib for `make plots` only;
+- Python 3 with NumPy and the klayout module, and matplotlib for `make plots` only;
 - Verilator (trim bench and the model's trims) and Icarus Verilog (reset test
   and the model bench's probe);
 - Yosys, OpenROAD and the OpenROAD flow scripts at `FLOW_HOME` (trim_flow);
@@ -364,12 +399,12 @@ Two commands do all the set-up and the work:
 
 ```
 make run        # the whole circuit at typical, about 3 minutes (CORNER=slow_cold or fast_hot for the others)
-.ci/run         # installs what is missing, then the tests, the drawn core and the whole sign-off (make test)
+.ci/run         # installs what is missing, then the tests, the drawn cells and the whole sign-off (make test)
 ```
 
-`make test` runs the unit tests, draws and extracts the core (`make layout`,
-`make extract`) and runs `signoff run` on signoff/luaxo.toml and
-signoff/xo_core.toml. One bench at one corner runs with
+`make test` runs the unit tests, draws every cell and extracts them (`make
+layout`, `make extract`) and runs `signoff run` on every configuration in
+signoff/. One bench at one corner runs with
 `make bench BENCH=ldo_loop CORNER=fast_hot`. The other targets:
 
 ```
@@ -379,7 +414,7 @@ make flow       # the trim engine through the OpenROAD flow, with KLayout's DRC,
 make amplitude  # two kicks a corner that bracket the settled amplitude (outside CI)
 make model-fit  # the model's amplitude terms from xo_run at tt (outside CI)
 make crossings  # each block's shortest bench at the nine crossing corners (outside CI)
-make layout-png # doc/layout.png from the drawn core
+make layout-png # doc/layout.png from every drawn cell
 make plots RUN=build/signoff/luaxo  # the datasheet's curves from a finished sign-off run
 ```
 
