@@ -6,7 +6,7 @@ together. A part can sit at any mix of them, so each block's
 shortest bench also runs once at nine crossings of the specification's ranges. Every row
 that these benches feed was met at every crossing. The least margins are the
 core's negative resistance slow and hot, the bandgap's settling hot with wcs
-passives, and vreg under mismatch with fast transistors.
+passives, and the array's step DNL with bcs capacitors.
 
 Corners
 -------
@@ -91,16 +91,13 @@ Results
 Every figure below comes from ``make crossings``, which runs, for each
 bench,
 ``signoff sim tests/crossings/crossings.toml BENCH --corner <the nine> --samples 0 -j JOBS``.
-bg_start and ldo_ramp are from
-``make crossings CROSSING_BENCHES="bg_start ldo_ramp" JOBS=4`` on commit
-af12adf. The other benches are from ``make crossings JOBS=6`` on the tree of
-commit e305831 (about 8 minutes with six runs side by side), with
-array_dnl's deck as on commit 3c10c9c. For each of those benches every file
-that it reads is the same on af12adf. That first pass's bg_start stopped at
-fs_cold (see the findings). With ``--samples 0`` the mismatch rows are left out, so
-every figure is for nominal devices. "core extracted" marks the benches that
-simulate the drawn core from its extraction (capacitance only, fingers
-merged), with the other blocks as schematics.
+They are from ``make crossings CROSSING_BENCHES="bg_start ldo_loop ldo_noise
+ldo_ramp vreg_op hv_stress core_ac array_dnl buffer_check" JOBS=6`` on the
+tree of commit 1f99627 (about 10 minutes with six runs side by side). With
+``--samples 0`` the mismatch rows are left out, so every figure is for
+nominal devices. "extracted" marks the benches that simulate the drawn
+bandgap, filter, LDO and core from their extractions (capacitance only,
+fingers merged), with the clock buffer as a schematic.
 
 .. list-table::
    :header-rows: 1
@@ -119,28 +116,28 @@ merged), with the other blocks as schematics.
      - Netlist
    * - bandgap_startup (bg_start), us
      - at most 20
-     - 13.31
-     - 17.66
      - 14.26
-     - 12.66
+     - 18.56
+     - 13.81
+     - 12.81
+     - 16.26
+     - 12.71
      - 16.16
-     - 12.51
-     - 15.96
-     - 11.46
-     - 17.71
-     - schematic
+     - 11.21
+     - 18.46
+     - extracted
    * - bandgap_startup at 105 C (bg_start), us
      - at most 20
-     - 17.56
-     - 17.66
-     - 14.26
+     - 18.46
+     - 18.56
+     - 13.81
+     - 16.26
+     - 16.26
      - 16.16
      - 16.16
-     - 15.96
-     - 15.96
-     - 14.11
-     - 17.71
-     - schematic
+     - 13.81
+     - 18.46
+     - extracted
    * - bandgap_vce (bg_start), V
      - at most 1.5
      - 0.822
@@ -151,68 +148,80 @@ merged), with the other blocks as schematics.
      - 0.813
      - 0.622
      - 0.808
-     - 0.635
-     - schematic
+     - 0.636
+     - extracted
    * - ldo_phase_margin, no load (ldo_loop), deg
      - at least 50
-     - 70.3
-     - 62.1
-     - 62.0
-     - 66.1
-     - 58.9
-     - 67.4
-     - 63.0
-     - 63.4
-     - 71.0
-     - core extracted
+     - 68.9
+     - 60.9
+     - 60.5
+     - 64.7
+     - 57.6
+     - 65.9
+     - 61.7
+     - 61.8
+     - 69.6
+     - extracted
    * - ldo_phase_margin, 1 mA (ldo_loop), deg
      - at least 50
-     - 116.2
-     - 117.1
-     - 106.7
-     - 112.7
-     - 112.1
-     - 113.3
-     - 112.4
+     - 114.3
+     - 114.4
+     - 103.8
      - 110.5
-     - 115.4
-     - core extracted
+     - 109.3
+     - 111.0
+     - 109.7
+     - 107.8
+     - 112.8
+     - extracted
+   * - ldo_noise at 100 kHz (ldo_noise), nV/rtHz
+     - at most 30
+     - 13.6
+     - 19.1
+     - 22.7
+     - 14.1
+     - 20.1
+     - 14.3
+     - 20.3
+     - 16.0
+     - 18.7
+     - extracted
    * - ldo_settle (ldo_ramp), us
      - at most 200
-     - 120.2
-     - 88.0
-     - 44.8
-     - 88.2
-     - 64.9
-     - 88.1
-     - 64.8
+     - 120.6
+     - 88.4
+     - 44.7
+     - 88.4
+     - 65.0
+     - 88.3
+     - 65.0
      - 60.2
-     - 87.9
-     - core extracted
+     - 88.2
+     - extracted
    * - ldo_peak (ldo_ramp), V
      - at most 1.32
-     - 1.202
-     - 1.200
-     - 1.188
-     - 1.192
-     - 1.192
-     - 1.192
-     - 1.192
-     - 1.188
-     - 1.208
-     - core extracted
+     - 1.203
+     - 1.201
+     - 1.189
+     - 1.193
+     - 1.193
+     - 1.193
+     - 1.194
+     - 1.189
+     - 1.209
+     - extracted
    * - vreg at the operating point (vreg_op), V
      - 1.164 to 1.236
-     - 1.2024
-     - 1.1995
-     - 1.1878
-     - 1.1920
-     - 1.1921
-     - 1.1922
-     - 1.1923
-     - 1.1876
-     - 1.2076
-     - core extracted
+     - 1.2034
+     - 1.2007
+     - 1.1893
+     - 1.1933
+     - 1.1934
+     - 1.1934
+     - 1.1936
+     - 1.1890
+     - 1.2087
+     - extracted
    * - hv_stress at vdd 3.63 V (hv_stress), V
      - at most 3.3
      - 2.681
@@ -224,7 +233,7 @@ merged), with the other blocks as schematics.
      - 2.486
      - 2.623
      - 2.572
-     - core extracted
+     - extracted
    * - hv_junction at vdd 3.63 V (hv_stress), V
      - at most 12
      - 3.630
@@ -236,43 +245,55 @@ merged), with the other blocks as schematics.
      - 3.630
      - 3.630
      - 3.630
-     - core extracted
+     - extracted
    * - rneg, worst of 64 codes (core_ac), Ohm
      - at least 150
-     - 213.1
-     - 189.3
-     - 263.1
-     - 250.1
-     - 222.0
-     - 253.6
-     - 226.2
-     - 280.6
-     - 201.4
-     - core extracted
+     - 214.7
+     - 190.6
+     - 264.3
+     - 251.7
+     - 223.3
+     - 255.2
+     - 227.6
+     - 282.1
+     - 202.8
+     - extracted
    * - rneg at 105 C (core_ac), Ohm
      - at least 150
-     - 190.2
-     - 189.3
-     - 263.1
-     - 222.0
-     - 222.0
-     - 226.2
-     - 226.2
-     - 253.3
-     - 201.4
-     - core extracted
+     - 191.5
+     - 190.6
+     - 264.3
+     - 223.3
+     - 223.3
+     - 227.6
+     - 227.6
+     - 254.7
+     - 202.8
+     - extracted
    * - array_dnl_corners (array_dnl), LSB
      - at most 0.5
-     - 0.112
-     - 0.115
-     - 0.169
-     - 0.126
-     - 0.135
-     - 0.125
-     - 0.133
-     - 0.149
-     - 0.115
-     - core extracted
+     - 0.311
+     - 0.316
+     - 0.414
+     - 0.345
+     - 0.356
+     - 0.344
+     - 0.354
+     - 0.390
+     - 0.316
+     - extracted
+   * - array_load_dnl_corners (array_dnl), LSB
+     - at most 0.5
+     - 0.212
+     - 0.215
+     - 0.270
+     - 0.233
+     - 0.238
+     - 0.232
+     - 0.236
+     - 0.259
+     - 0.212
+     - extracted
    * - buffer_duty_cycle, farthest from 50 of three swings (buffer_check), %
      - 45 to 55
      - 49.48
@@ -300,16 +321,15 @@ merged), with the other blocks as schematics.
 
 The rows rneg_hot and bandgap_startup_hot run their benches at 105 C too, so
 the same run gave the cold crossings hot as well (the second and the
-twelfth rows).
+thirteenth rows).
 
 At the code ends the load follows the MIM corner. With typical capacitors
-(the sf and fs crossings) both pins span about 11.9 to 20.0 pF, with wcs
-capacitors about 12.6 to 21.9 pF, and with bcs about 11.0 to 18.5 pF.
+(the sf and fs crossings) both pins span about 12.0 to 20.0 pF, with wcs
+capacitors about 12.8 to 21.8 pF, and with bcs about 11.1 to 18.5 pF.
 
 vreg under mismatch was run at three crossings, 20 fixed-seed samples each,
 with ``signoff sim tests/crossings/crossings.toml vreg_op --corner ff_wcs,ff_hot_low,ss_bcs --samples 20 -j 6``
-on commit 3c10c9c, whose circuit differs from af12adf's only in the
-bandgap's noise capacitor, which does not enter the operating point.
+on the same tree (24 s).
 
 .. list-table::
    :header-rows: 1
@@ -321,58 +341,52 @@ bandgap's noise capacitor, which does not enter the operating point.
      - Sigma (mV)
      - Netlist
    * - ff_wcs
-     - 1.1939
-     - 1.2238
-     - 1.2095
-     - 9.3
-     - core extracted
+     - 1.1970
+     - 1.2240
+     - 1.2113
+     - 7.3
+     - extracted
    * - ff_hot_low
-     - 1.1743
-     - 1.2039
-     - 1.1897
-     - 9.2
-     - core extracted
+     - 1.1777
+     - 1.2042
+     - 1.1918
+     - 7.2
+     - extracted
    * - ss_bcs
-     - 1.1793
-     - 1.1973
-     - 1.1887
-     - 5.5
-     - core extracted
+     - 1.1805
+     - 1.1993
+     - 1.1908
+     - 4.6
+     - extracted
 
 Every sample lies within the 1.164 to 1.236 V of the vreg_mismatch row.
 
 Findings
 --------
 
-- The core's negative resistance is least at ss_hot_low, 189.3 Ohm, which is
-  slow_cold's setting at 105 C and the figure of rneg_hot at slow_cold. At
-  ff_wcs it is 201.4 Ohm, because the amplifier's current is mirrored from
-  the bandgap, whose bias current follows its rppd resistors, and the MIM
-  capacitors are 22% larger than with bcs.
-- Bandgap settling is 17.71 us at ff_wcs and 17.66 us at ss_hot_low against
-  20 us, both hot with wcs resistors and bipolars. After the stress and
-  fitted-range repair they were 19.16 and 19.06 us, against 18.81 and
-  18.76 us on commit e4c35e2, so the noise capacitor was cut by 10% (design
-  notes, section Bandgap). The tail after the start is the noise capacitor
-  charging across R2, about 3 us, and then a slower part of a few tenths of
-  a percent, whose time constant is near the reference filter's 25 us (not
-  traced further).
-- bg_start's 10 ms ramp first stopped at fs_cold with a time step too small
-  at vdd near 0.77 V, where the loop snaps on from nanoamperes. It now runs
-  at a current tolerance of 100 pA (design notes, section Bandgap), and every
-  crossing starts from every ramp and from the zero state.
+- The core's negative resistance is least at ss_hot_low, 190.6 Ohm, which is
+  slow_cold's setting at 105 C. At ff_wcs it is 202.8 Ohm, because the
+  amplifier's current is mirrored from the bandgap, whose bias current
+  follows its rppd resistors, and the MIM capacitors are 22% larger than
+  with bcs.
+- Bandgap settling is 18.56 us at ss_hot_low and 18.46 us at ff_wcs against
+  20 us, both hot with wcs resistors and bipolars, against 17.66 and
+  17.71 us with the hv noise capacitor on the schematic (commit af12adf).
+  The drawn noise capacitor's MIM share grows with wcs capacitors (design
+  notes, section Bandgap layout and extraction).
+- The LDO's least phase margin is 57.6 degrees at sf_hot with no load, and
+  its noise at 100 kHz is at most 22.7 nV/rtHz (ff_hot_low).
 - No hv device sees more than 2.73 V between gate, source and drain at vdd
   3.63 V (fs_cold, the bandgap's output cascode from drain to source).
-- The LDO's least phase margin is 58.9 degrees at sf_hot with no load, 3.3
-  degrees below fast_hot.
+- The array's step DNL is largest with bcs capacitors, 0.414 LSB at
+  ff_hot_low and 0.390 LSB at ss_bcs, where the unit is smallest against the
+  fixed wiring. The crystal's load DNL is at most 0.270 LSB.
 - Under mismatch the spread of vreg is set by the npn13G2 emitter areas,
-  which the kit draws with 10% sigma for each instance. At ff_wcs, 20
-  samples with the bipolars' mismatch alone switched off (mm_ok=0 on a copy)
-  gave 2.3 mV of sigma against 9.3 mV. The mean plus three sigma is then
-  1.2374 V at ff_wcs, and the mean less three sigma 1.1622 V at ff_hot_low,
-  each about 1.5 mV beyond the row's window, while the highest and lowest of
-  the 20 samples are 1.2238 and 1.1743 V. Before the fitted-range repair the
-  sigma at ff_wcs was 8.2 mV (commit e4c35e2).
+  which the kit draws with 10% sigma for each instance. On the drawn
+  supply chain the mean plus three sigma is 1.2332 V at ff_wcs and the mean
+  less three sigma 1.1702 V at ff_hot_low, both inside the row's window. With
+  the schematic supply chain the sigma at ff_wcs was 9.3 mV and both reached
+  about 1.5 mV beyond it (commit 3c10c9c).
 - The clock buffer's duty cycle moves furthest at fs_hot, 47.1% from a sine
   of 0.1 V peak to peak at the source. Its output reaches both rails at every
   crossing.
@@ -380,7 +394,7 @@ Findings
 Not run
 -------
 
-- The LDO's noise and rejection benches, the bandgap's noise bench,
-  core_ac_low and the whole circuit (xo_run) were not run at the crossings.
+- The LDO's rejection bench, the bandgap's noise bench, core_ac_low and the
+  whole circuit (xo_run) were not run at the crossings.
 - Mismatch was run at the crossings on vreg_op alone, at the three corners
   above.
