@@ -161,7 +161,7 @@ chain exceeds its 60,000 um2 budget.
   NMOS row between dummies, and xi feeds the PMOS gates from both ends. The bent rhigh feedback resistor is to its left, and the bias
   resistor, bias diode, enable inverter and divider to its right.
 
-Magic writes each finger as a transistor of its own, 454 in all, which made
+Magic writes each finger of the core as a transistor of its own, 456 in all, which made
 the whole-circuit transient about four times slower than the schematic.
 `make extract` therefore merges the fingers that share all four nets, model
 and length into one instance of ng fingers, as the schematic has them, and
@@ -231,56 +231,58 @@ and L = S_phi / 2.
 ## Results
 
 All figures below come from one run of `.ci/run` in a clean clone of commit
-66d7a41 with an empty HOME, which ran the unit tests and `signoff run` on
-signoff/luaxo.toml and signoff/xo_core.toml. Both configurations ended
-`SIGNOFF PASS`. signoff/pending lists no unmet row. It holds the parts of the
-locked limits that wait for layouts not drawn yet (the bandgap, the filter,
-the LDO and the assembled macro) and the amplitude regulator.
+bf41c00 with an empty HOME, which ran the unit tests, drew and extracted the
+four cells and ran `signoff run` on every configuration in signoff/. All five
+configurations ended `SIGNOFF PASS`. signoff/pending lists no unmet row. It
+holds the parts that wait for layouts not drawn yet (the assembled macro) and
+the amplitude regulator.
 
-- xo_core's configuration: zero DRC errors in the kit's deck (density and
-  antenna rules not run), an LVS match, 49,565 um2 against the 50,000 um2
-  goal, the planted layout fault caught by LVS, and rneg on the extraction.
+- bandgap, ldo, ref_filter and xo_core: zero DRC errors in the kit's deck
+  (density and antenna rules not run), an LVS match, and the locked row of
+  each on its extraction at every corner (bandgap_startup, ldo_phase_margin,
+  ldo_noise, rneg). xo_core's planted fault, a bit 2 unit given to bit 1,
+  was caught by LVS. The areas are in the Layout section.
 - The macro's configuration: every row met at every corner, the three
   stretch rows (trim_residual, supply_phase_noise, trim_misses) included.
-- The three planted faults of the macro were caught: the shorted LDO
-  compensation (ldo_phase_margin), code bits 4 and 5 swapped in schematic
-  and layout alike (model_agreement), and the inverted search (trim_bench).
-- The whole CI took 1281 s (21 minutes) on eight cores and ended with exit
-  status 0. The macro's rows took 771 s, its faults 447 s, and xo_core's
-  configuration about a minute. The rows end with trim_flow, which starts
-  after the benches ahead of it in the locked rows' order.
+- The four planted faults of the macro were caught: Rc shorted in the LDO's
+  schematic and layout (ldo_phase_margin), code bits 4 and 5 swapped in
+  schematic and layout alike (model_agreement), the inverted search
+  (trim_bench), and a bit 1 and a bit 2 site swapped (array_placement).
+- The whole CI took 1376 s (23 minutes) on eight cores and ended with exit
+  status 0. The macro's rows took 891 s and its faults 380 s.
 
-"core extracted" marks the benches that simulate the drawn core from its
-extraction (Magic, capacitance only, fingers merged), with the other blocks as
-schematics. "schematic" marks those that do not contain the core, "model" the
+"extracted" marks the benches that simulate the drawn bandgap, filter, LDO
+and core from their extractions (Magic, capacitance only, fingers merged),
+with the clock buffer as a schematic. "schematic" marks the clock buffer's
+own bench, "GDS" a figure read from the drawn layout, "model" the
 real-number model with its parameters from the same corner's .ac of the
 extracted core, and "logic" and "flow" the trim engine in Verilator or Icarus
 and through the kit's stock OpenROAD flow. Rows marked "project" are the
-project's own, from the plan's budgets and its reviews. array_dnl takes the
-worst of 20 fixed-seed mismatch samples at typical, array_dnl_corners runs
-nominal devices, and vreg_mismatch runs 20 samples at every corner.
-hv_stress and hv_junction run at vdd 3.63 V at every corner. The idd_total
-figure is the current of the bandgap, filter, LDO, core and clock buffer, at
-typical as the specification holds it.
+project's own, from the plan's budgets and its reviews. array_dnl and
+array_load_dnl take the worst of 20 fixed-seed mismatch samples at typical,
+their corner rows run nominal devices, and vreg_mismatch runs 20 samples at
+every corner. hv_stress and hv_junction run at vdd 3.63 V at every corner.
+The idd_total figure is the current of the bandgap, filter, LDO, core and
+clock buffer, at typical as the specification holds it.
 
 | Row | Limit | tt | slow_cold | fast_hot | Unit | Netlist |
 |---|---|---|---|---|---|---|
-| main_typical (sustain_ratio) | at least 1 | 1.025 |  |  |  | core extracted |
-| main_corners (sustain_ratio) | at least 1 | 1.025 | 1.030 | 1.017 |  | core extracted |
-| rneg, worst of 64 codes | at least 150 | 240.3 | 212.0 | 267.3 | Ohm | core extracted |
-| idd_total | at most 1.5 at tt | 0.694 |  |  | mA | core extracted |
-| bandgap_startup | at most 20 | 14.06 | 13.46 | 14.16 | us | schematic |
-| bandgap_vce | at most 1.5 | 0.732 | 0.819 | 0.621 | V | schematic |
-| ldo_phase_margin, no load | at least 50 | 63.2 | 70.2 | 62.2 | deg | core extracted |
-| ldo_phase_margin, 1 mA | at least 50 | 113.2 | 117.1 | 106.5 | deg | core extracted |
-| ldo_settle | at most 200 | 76.5 | 120.3 | 44.7 | us | core extracted |
-| ldo_peak | at most 1.32 | 1.197 | 1.196 | 1.194 | V | core extracted |
-| ldo_noise | at most 30 | 17.0 | 13.7 | 22.6 | nV/rtHz | core extracted |
-| ldo_psrr | at least 30 | 71.6 | 65.7 | 75.7 | dB | core extracted |
-| array_dnl, worst of 20 samples | at most 0.5 | 0.138 |  |  | LSB | core extracted |
-| model_agreement, worst code and pin | at most 2 | 0.52 | 0.48 | 0.57 | % | model against core extracted |
+| main_typical (sustain_ratio) | at least 1 | 1.025 |  |  |  | extracted |
+| main_corners (sustain_ratio) | at least 1 | 1.025 | 1.030 | 1.018 |  | extracted |
+| rneg, worst of 64 codes | at least 150 | 241.8 | 213.6 | 268.6 | Ohm | extracted |
+| idd_total | at most 1.5 at tt | 0.693 |  |  | mA | extracted |
+| bandgap_startup | at most 20 | 14.11 | 14.41 | 13.71 | us | extracted |
+| bandgap_vce | at most 1.5 | 0.733 | 0.818 | 0.622 | V | extracted |
+| ldo_phase_margin, no load | at least 50 | 61.8 | 68.8 | 60.7 | deg | extracted |
+| ldo_phase_margin, 1 mA | at least 50 | 110.6 | 115.0 | 103.7 | deg | extracted |
+| ldo_settle | at most 200 | 76.6 | 120.7 | 44.6 | us | extracted |
+| ldo_peak | at most 1.32 | 1.198 | 1.197 | 1.196 | V | extracted |
+| ldo_noise | at most 30 | 16.9 | 13.6 | 22.7 | nV/rtHz | extracted |
+| ldo_psrr | at least 30 | 70.6 | 64.8 | 72.1 | dB | extracted |
+| array_dnl, worst of 20 samples | at most 0.5 | 0.359 |  |  | LSB | extracted |
+| model_agreement, worst code and pin | at most 2 | 0.52 | 0.49 | 0.56 | % | model against extracted |
 | trim_residual (stretch), worst planted offset | at most 1 | 0.50 | 0.50 | 0.50 | LSB | model |
-| supply_phase_noise (stretch), estimate | at most -150 | -169.9 | -169.1 | -167.6 | dBc/Hz | core extracted |
+| supply_phase_noise (stretch), estimate | at most -150 | -170.0 | -169.2 | -167.6 | dBc/Hz | extracted |
 | trim_bench, failed checks | 0 | 0 |  |  |  | logic, around the model |
 | trim_misses (stretch), offsets outside 1 LSB | 0 | 0 |  |  |  | logic, around the model |
 | trim_reset, unknown outputs | 0 | 0 |  |  |  | logic, Icarus |
@@ -288,16 +290,20 @@ typical as the specification holds it.
 | trim_slack_slow | at least 0 | 0.382 |  |  | ns | flow, slow Liberty |
 | trim_slack_fast | at least 0 | 0.089 |  |  | ns | flow, fast Liberty |
 | trim_derate | at least 5 | 5 |  |  | % | flow |
-| array_dnl_corners (project) | at most 0.5 | 0.129 | 0.111 | 0.170 | LSB | core extracted |
-| rneg_low_vreg, vreg at 1.164 V (project) | at least 150 | 238.2 | 209.7 | 265.7 | Ohm | core extracted |
-| rneg_hot, 105 C (project) | at least 150 | 225.7 | 189.3 | 267.3 | Ohm | core extracted |
-| vreg_level (project) | 1.164 to 1.236 | 1.197 | 1.196 | 1.194 | V | core extracted |
-| vreg_mismatch, 20 samples (project) | 1.164 to 1.236 | 1.186 to 1.209 | 1.188 to 1.206 | 1.180 to 1.210 | V | core extracted |
-| hv_stress, vdd 3.63 V (project) | at most 3.3 | 2.607 | 2.681 | 2.483 | V | core extracted |
-| hv_junction, vdd 3.63 V (project) | at most 12 | 3.630 | 3.630 | 3.630 | V | core extracted |
-| bandgap_startup_hot, 105 C (project) | at most 20 | 16.01 | 17.66 | 14.16 | us | schematic |
-| bandgap_noise (project) | at most 60 | 51.8 | 47.6 | 54.4 | nV/rtHz | schematic |
-| bandgap_psrr (project) | at least 30 | 44.7 | 43.4 | 45.6 | dB | schematic |
+| array_dnl_corners (project) | at most 0.5 | 0.348 | 0.311 | 0.414 | LSB | extracted |
+| array_load_dnl, worst of 20 samples (project) | at most 0.5 | 0.248 |  |  | LSB | extracted |
+| array_load_dnl_corners (project) | at most 0.5 | 0.234 | 0.212 | 0.270 | LSB | extracted |
+| ground_return, worst switch (project) | at most 2 | 1.790 |  |  | Ohm | GDS, typical sheet and via values |
+| array_placement, units off count or symmetry (project) | 0 | 0 |  |  |  | GDS |
+| rneg_low_vreg, vreg at 1.164 V (project) | at least 150 | 239.6 | 211.2 | 266.9 | Ohm | extracted |
+| rneg_hot, 105 C (project) | at least 150 | 227.1 | 190.6 | 268.6 | Ohm | extracted |
+| vreg_level (project) | 1.164 to 1.236 | 1.198 | 1.197 | 1.196 | V | extracted |
+| vreg_mismatch, 20 samples (project) | 1.164 to 1.236 | 1.188 to 1.211 | 1.189 to 1.208 | 1.184 to 1.211 | V | extracted |
+| hv_stress, vdd 3.63 V (project) | at most 3.3 | 2.607 | 2.681 | 2.483 | V | extracted |
+| hv_junction, vdd 3.63 V (project) | at most 12 | 3.630 | 3.630 | 3.630 | V | extracted |
+| bandgap_startup_hot, 105 C (project) | at most 20 | 16.16 | 18.56 | 13.71 | us | extracted |
+| bandgap_noise (project) | at most 60 | 52.3 | 45.8 | 56.1 | nV/rtHz | extracted |
+| bandgap_psrr (project) | at least 30 | 43.8 | 42.9 | 44.6 | dB | extracted |
 | buffer_duty_cycle, worst of three swings (project) | 45 to 55 | 48.5 | 49.4 | 48.1 | % | schematic |
 | buffer_swing, worst of three swings (project) | at least 95 | 100.0 | 100.0 | 100.0 | % | schematic |
 
@@ -306,37 +312,40 @@ The trim engine, idle with clk_ref stopped and clk_xo running, draws
 it leakage), so the macro and the engine draw about 0.76 mA at typical
 against the 1.5 mA of idd_total.
 
-At typical, on the extraction, the load spans 11.94 to 20.02 pF on xi and
-11.93 to 20.06 pF on xo (array_dnl, each with its 1 pF pin and the core's own
-xi to xo capacitance). The least margins are rneg slow and hot (189.3 Ohm
-against 150) and the bandgap's settling slow and hot (17.66 us against 20).
-At the crossings of the specification's ranges (the crossings record) the
-least figures are 189.3 Ohm and 17.71 us, and under mismatch vreg's mean
-plus or minus three sigma reaches about 1.5 mV beyond its window at two
-crossings, while every sample lies inside it.
+At typical, on the extraction, the load spans 12.041 to 19.993 pF on xi and
+12.011 to 19.995 pF on xo (array_dnl at tt in the same run, each with its
+1 pF pin and the core's own xi to xo capacitance). The least margins are the
+bandgap's settling slow and hot (18.56 us against 20), its noise at fast_hot
+(56.1 against 60 nV/rtHz), the array's step DNL at fast_hot (0.414 against
+0.5 LSB) and the ground return (1.79 against 2 Ohm). At the crossings of the
+specification's ranges (the crossings record) the least figures are
+190.6 Ohm, 18.56 us and 0.414 LSB.
 
 ### Bench times
 
-Each bench's longest run and its time-out in the same run, with the macro's
-rows side by side on eight cores. A bench without a time-out of its own runs
-under signoff's default.
+Each bench's longest run in the same run, from its run folder's first and
+last file, with the macro's rows side by side on eight cores, and its
+time-out. A bench without a time-out of its own runs under signoff's
+default. signoff ran ground_return and array_placement, which have no
+corners, once at each of the three corners.
 
 | Bench | Runs | Longest run (s) | Time-out (min) |
 |---|---|---|---|
-| model | 3 | 543 | 30 |
-| trim_bench | 1 | 505 | 20 |
-| trim_flow | 1 | 501 | 30 |
-| xo_run | 3 | 175 | 30 |
-| pn_supply | 3 | 68 | 15 |
-| array_dnl | 23 | 62 | |
-| core_ac_low | 3 | 57 | |
+| model | 3 | 592 | 30 |
+| trim_bench | 1 | 526 | 20 |
+| trim_flow | 1 | 470 | 30 |
+| xo_run | 3 | 319 | 30 |
+| ground_return | 3 | 104 | 10 |
+| core_ac_low | 3 | 91 | |
+| array_dnl | 23 | 78 | |
+| core_ac | 6 | 78 | |
+| pn_supply | 3 | 62 | 15 |
 | trim_reset | 1 | 55 | 10 |
-| core_ac | 6 | 51 | |
-| buffer_check | 9 | 21 | |
-| ldo_ramp | 3 | 18 | |
+| ldo_ramp | 3 | 31 | |
+| buffer_check | 9 | 15 | |
+| bg_start | 6 | 14 | |
 | ldo_noise | 3 | 6 | |
-| bg_start | 6 | 6 | |
-| ldo_psrr, hv_stress, ldo_loop, vreg_op, bg_noise | 3 to 60 | 3 or less | |
+| ldo_loop, ldo_psrr, array_placement, vreg_op, hv_stress, bg_noise | 3 to 60 | 4 or less | |
 
 The trim cases of model and trim_bench run at a lower priority than the
 transistor benches and the flow, so their runs lengthen while the machine is

@@ -2,7 +2,7 @@
 
 Luaxo is a 40 MHz Pierce crystal-oscillator hard macro on IHP SG13G2 for the reference clock of a SerDes PLL. The crystal loop runs from a 1.2 V rail that a bandgap, a 10 kHz RC filter and a unity-feedback LDO derive from the 3.3 V supply, so the supply noise that reaches the loop is that of the filtered reference and the LDO's error amplifier. Two 6-bit binary-weighted load arrays of 12 to 20 pF a side pull the crystal by about 100 ppm, and a trim engine on the digital supply searches the load code against a tester reference and programs it into fuses.
 
-Figures in this datasheet come from the run named beside each table. "Extracted" means the drawn core from its extraction (capacitance only) with the other blocks as schematics, "schematic" a bench without the core, and "model" the real-number SystemVerilog model.
+Figures in this datasheet come from the run named beside each table. "Extracted" means the drawn bandgap, filter, LDO and core from their extractions (capacitance only) with the clock buffer as a schematic, "schematic" the clock buffer's own bench, and "model" the real-number SystemVerilog model.
 
 ## Block diagram
 
@@ -64,29 +64,32 @@ The corners of every run are tt (3.3 V, 27 C, vddd 1.2 V), slow_cold (ss, 2.97 V
 
 ## Electrical characteristics
 
-Every figure below is from `.ci/run` in a clean clone of commit 66d7a41 (`signoff run` on signoff/luaxo.toml, which ended `SIGNOFF PASS`), at tt, slow_cold and fast_hot. "Extracted" is the drawn core from its extraction with the other blocks as schematics, "schematic" a bench without the core, and "model" the real-number model with its parameters from the same corner's .ac of the extracted core.
+Every figure below is from `.ci/run` in a clean clone of commit bf41c00 (`signoff run` on signoff/luaxo.toml, which ended `SIGNOFF PASS`), at tt, slow_cold and fast_hot. "Extracted" is the four drawn blocks from their extractions with the clock buffer as a schematic, "schematic" the clock buffer's own bench, and "model" the real-number model with its parameters from the same corner's .ac of the extracted core.
 
 | Parameter | Limit | tt | slow_cold | fast_hot | Unit | Netlist |
 |---|---|---|---|---|---|---|
-| Negative resistance, worst code | at least 150 | 240.3 | 212.0 | 267.3 | Ohm | extracted |
-| Negative resistance at 105 C, worst code | at least 150 | 225.7 | 189.3 | 267.3 | Ohm | extracted |
-| Sustain ratio, whole circuit, code 42 | at least 1 | 1.025 | 1.030 | 1.017 | | extracted |
-| Supply current, trim engine not included | at most 1.5 at tt | 0.694 | | | mA | extracted |
+| Negative resistance, worst code | at least 150 | 241.8 | 213.6 | 268.6 | Ohm | extracted |
+| Negative resistance at 105 C, worst code | at least 150 | 227.1 | 190.6 | 268.6 | Ohm | extracted |
+| Sustain ratio, whole circuit, code 42 | at least 1 | 1.025 | 1.030 | 1.018 | | extracted |
+| Supply current, trim engine not included | at most 1.5 at tt | 0.693 | | | mA | extracted |
 | Trim engine idle current, clk_ref stopped, clk_xo running | | 0.0711 | | | mA | Liberty power report (typ_1p20V_25C) |
-| vreg after a 1 us supply ramp | 1.164 to 1.236 | 1.197 | 1.196 | 1.194 | V | extracted |
-| vreg, 20 mismatch samples | 1.164 to 1.236 | 1.186 to 1.209 | 1.188 to 1.206 | 1.180 to 1.210 | V | extracted |
-| LDO phase margin, no load / 1 mA | at least 50 | 63.2 / 113.2 | 70.2 / 117.1 | 62.2 / 106.5 | deg | extracted |
-| LDO settling after the ramp | at most 200 | 76.5 | 120.3 | 44.7 | us | extracted |
-| vreg noise at 100 kHz | at most 30 | 17.0 | 13.7 | 22.6 | nV/rtHz | extracted |
-| Supply rejection at 100 kHz | at least 30 | 71.6 | 65.7 | 75.7 | dB | extracted |
-| Bandgap settling | at most 20 | 14.1 | 13.5 | 14.2 | us | schematic |
-| Bandgap settling at 105 C | at most 20 | 16.0 | 17.7 | 14.2 | us | schematic |
+| vreg after a 1 us supply ramp | 1.164 to 1.236 | 1.198 | 1.197 | 1.196 | V | extracted |
+| vreg, 20 mismatch samples | 1.164 to 1.236 | 1.188 to 1.211 | 1.189 to 1.208 | 1.184 to 1.211 | V | extracted |
+| LDO phase margin, no load / 1 mA | at least 50 | 61.8 / 110.6 | 68.8 / 115.0 | 60.7 / 103.7 | deg | extracted |
+| LDO settling after the ramp | at most 200 | 76.6 | 120.7 | 44.6 | us | extracted |
+| vreg noise at 100 kHz | at most 30 | 16.9 | 13.6 | 22.7 | nV/rtHz | extracted |
+| Supply rejection at 100 kHz | at least 30 | 70.6 | 64.8 | 72.1 | dB | extracted |
+| Bandgap settling | at most 20 | 14.1 | 14.4 | 13.7 | us | extracted |
+| Bandgap settling at 105 C | at most 20 | 16.2 | 18.6 | 13.7 | us | extracted |
 | Largest hv terminal voltage, vdd 3.63 V | at most 3.3 | 2.61 | 2.68 | 2.48 | V | extracted |
-| Load step DNL, worst of 20 samples at tt | at most 0.5 | 0.138 | | | LSB | extracted |
-| Load step DNL, nominal | at most 0.5 | 0.129 | 0.111 | 0.170 | LSB | extracted |
-| Model load against .ac, worst code and pin | at most 2 | 0.52 | 0.48 | 0.57 | % | model against extracted |
+| Load step DNL, worst of 20 samples at tt | at most 0.5 | 0.359 | | | LSB | extracted |
+| Load step DNL, nominal | at most 0.5 | 0.348 | 0.311 | 0.414 | LSB | extracted |
+| Crystal load step DNL (pins in series with their mutual capacitance), worst of 20 samples at tt | at most 0.5 | 0.248 | | | LSB | extracted |
+| Crystal load step DNL, nominal | at most 0.5 | 0.234 | 0.212 | 0.270 | LSB | extracted |
+| Switch ground return, worst switch | at most 2 | 1.79 | | | Ohm | drawn GDS, typical sheet and via values |
+| Model load against .ac, worst code and pin | at most 2 | 0.52 | 0.49 | 0.56 | % | model against extracted |
 | Residual trim error, worst planted offset | at most 1 (stretch) | 0.50 | 0.50 | 0.50 | LSB | model |
-| Supply phase noise at 100 kHz (estimate) | at most -150 (stretch) | -169.9 | -169.1 | -167.6 | dBc/Hz | extracted |
+| Supply phase noise at 100 kHz (estimate) | at most -150 (stretch) | -170.0 | -169.2 | -167.6 | dBc/Hz | extracted |
 | clk_out duty cycle, worst of three swings | 45 to 55 | 48.5 | 49.4 | 48.1 | % | schematic |
 
 At fast_hot the operating point that ngspice recomputes for each code's .ac needs a 1 TOhm shunt from every node to ground (.option rshunt in the .ac bench), which moves rneg by 0.003 Ohm; without it some codes failed to converge (.ci/run on commit 5eda1de).
@@ -102,7 +105,7 @@ The core was designed and signed off with the crystal below. A crystal with othe
 | Series frequency | 40 MHz, fundamental |
 | Motional capacitance Cm | 5 fF (pulling range about 100 ppm with the 12 to 20 pF loads) |
 | Shunt capacitance C0 | 2 pF, with 0.2 pF of package across the pins and 1 pF from each pin to vss |
-| ESR | at most 37 Ohm, one fifth of the least rneg at any code and corner (189.3 Ohm, slow_cold at 105 C, .ci/run on commit 66d7a41) |
+| ESR | at most 38 Ohm, one fifth of the least rneg at any code and corner (190.6 Ohm, slow_cold at 105 C, .ci/run on commit bf41c00) |
 | Drive level rating | at least 300 uW |
 
 The core's swing is limited by the 1.2 V rail, not by its bias, so the drive level follows the load. `make amplitude` on commit 8ecca6f (core extracted) gave 204 to 265 uW at code 42 at the settled amplitude (3.69 to 4.20 mA of motional current in 30 Ohm). At code 63 the drive level is expected to be about 1.3 times as high, near 350 uW at slow_cold (an estimate, not run). A crystal rated below that should be run at a low code or wait for a drive-regulating mode, which is not built.
@@ -113,9 +116,9 @@ Start-up is an estimate from the small-signal rneg and the model's settled ampli
 
 | Corner | rneg at the worst code (Ohm) | Growth time constant (us) | Start-up (ms) |
 |---|---|---|---|
-| tt | 240.3 | 30.1 | 0.45 |
-| slow_cold | 212.0 | 34.8 | 0.52 |
-| fast_hot | 267.3 | 26.7 | 0.40 |
+| tt | 241.8 | 29.9 | 0.45 |
+| slow_cold | 213.6 | 34.5 | 0.52 |
+| fast_hot | 268.6 | 26.5 | 0.40 |
 
 The last part of the growth is slower, because the rail limits the gain, and the amplitude then settles with the crystal's own time constant of 211 us. The production trim waits 2^14 reference cycles (1.6 ms) after every code change for this reason. Fast-start energy injection is later work.
 
@@ -134,7 +137,7 @@ The trim engine counts clk_out over a gate of 2^20 cycles of a 10 MHz tester ref
 
 ## Supply phase noise
 
-The figure is an estimate. ngspice has no periodic noise analysis, so the vreg noise at 100 kHz from .noise of the whole chain is multiplied by dphi/dV, the change of xo's phase against the crystal's motional current across a 100 mV step of the core's rail in one transient. The offset is far above the crystal's half bandwidth of 755 Hz, so the loop passes the rail's phase modulation straight to the output. S_phi = (dphi/dV x v_n)^2 and L = S_phi / 2. dphi/dV was 0.26 to 0.36 rad/V (pn_supply, same run), which gives -169.9 to -167.6 dBc/Hz.
+The figure is an estimate. ngspice has no periodic noise analysis, so the vreg noise at 100 kHz from .noise of the whole chain is multiplied by dphi/dV, the change of xo's phase against the crystal's motional current across a 100 mV step of the core's rail in one transient. The offset is far above the crystal's half bandwidth of 755 Hz, so the loop passes the rail's phase modulation straight to the output. S_phi = (dphi/dV x v_n)^2 and L = S_phi / 2. dphi/dV was 0.26 to 0.36 rad/V (pn_supply, same run), which gives -170.0 to -167.6 dBc/Hz.
 
 ## Curves
 
@@ -148,4 +151,4 @@ Made by doc/plots.py from the run folders of the same run (`make plots`).
 
 ![vreg noise spectrum](curve_vreg_noise.png)
 
-![Drawn core](layout.png)
+![Drawn cells: xo_core, ref_filter, bandgap and ldo](layout.png)
