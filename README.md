@@ -360,28 +360,23 @@ An 8 us run gives the growth rate of the amplitude, not its settled value,
 because the crystal's amplitude time constant is about 211 us. `make
 amplitude` therefore kicks the crystal with 12 and 18 pC at each corner, reads
 the growth of each run, and interpolates the charge of zero growth in ln Q.
-Every figure below is interpolated there, at code 42, from `make amplitude`
-on commit 8ecca6f with the core extracted (9.65 um unit).
+Every figure below is interpolated there, at code 42, from `make amplitude
+JOBS=3` on the circuit of commit bf41c00, with the four drawn blocks
+extracted.
 
 | Corner | Settled charge (pC) | Motional current (mA) | Drive level (uW) |
 |---|---|---|---|
-| tt | 15.75 | 4.006 | 240.7 |
-| slow_cold | 16.59 | 4.200 | 264.6 |
-| fast_hot | 14.46 | 3.689 | 204.1 |
+| tt | 15.76 | 4.008 | 241.0 |
+| slow_cold | 16.60 | 4.203 | 265.0 |
+| fast_hot | 14.48 | 3.692 | 204.5 |
 
 No pin or off plate went more than 0.3 V beyond vss or vreg in that run; the
-largest excursion was 0.265 V, at tt. On the core drawn with the 9.25 um unit
-(commit 7694233) the same run gave 14.4 to 16.6 pC and 203 to 264 uW, with
-xi the closest to the limit, 0.263 V above vreg at tt. xi's bias comes
-through the 5 MOhm feedback resistor with a time constant of about 90 us, so
-within the run it stays near its small-signal level while the mean of xo
-settles at 0.60 V. xo_run kicks with 11.5 pC, 80% of the smallest settled
-charge.
-
-That run predates the repair of the bandgap and the LDO for device stress and
-the fitted range, which lowered vreg by about 3 mV (1.197 V at tt), and it
-used gear at 25 ps where xo_run now runs trapezoidal at up to 250 ps. It was
-not run again.
+largest excursion was 0.267 V, at tt. The core before its layout repairs
+(commit 8ecca6f, schematic supply chain) gave 14.46 to 16.59 pC and 204.1 to
+264.6 uW. xi's bias comes through the 5 MOhm feedback resistor with a time
+constant of about 90 us, so within the run it stays near its small-signal
+level while the mean of xo settles at 0.60 V. xo_run kicks with 11.5 pC,
+under 80% of the smallest settled charge (11.58 pC).
 
 The swing is held by the rail, so the motional current grows with the load. At
 code 63 the drive level is expected to be about 1.3 times that at code 42,

@@ -108,7 +108,7 @@ The core was designed and signed off with the crystal below. A crystal with othe
 | ESR | at most 38 Ohm, one fifth of the least rneg at any code and corner (190.6 Ohm, slow_cold at 105 C, .ci/run on commit bf41c00) |
 | Drive level rating | at least 300 uW |
 
-The core's swing is limited by the 1.2 V rail, not by its bias, so the drive level follows the load. `make amplitude` on commit 8ecca6f (core extracted) gave 204 to 265 uW at code 42 at the settled amplitude (3.69 to 4.20 mA of motional current in 30 Ohm). At code 63 the drive level is expected to be about 1.3 times as high, near 350 uW at slow_cold (an estimate, not run). A crystal rated below that should be run at a low code or wait for a drive-regulating mode, which is not built.
+The core's swing is limited by the 1.2 V rail, not by its bias, so the drive level follows the load. `make amplitude` on the circuit of commit bf41c00 (extracted) gave 204.5 to 265.0 uW at code 42 at the settled amplitude (3.69 to 4.20 mA of motional current in 30 Ohm). At code 63 the drive level is expected to be about 1.3 times as high, near 350 uW at slow_cold (an estimate, not run). A crystal rated below that should be run at a low code or wait for a drive-regulating mode, which is not built.
 
 ## Start-up
 
