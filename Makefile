@@ -41,6 +41,8 @@ extract: layout
 	signoff extract signoff/bandgap.toml bandgap -D extracted=
 	python3 layout/merge_fingers.py build/extracted/bandgap.spice build/extracted/bandgap.merged.spice
 	sed -i 's/ npn13g2 nx=\([0-9]*\)$$/ npn13g2 nx=\1 selft=0/' build/extracted/bandgap.merged.spice
+	@if grep -i " npn13g2 " build/extracted/bandgap.merged.spice | grep -vq "selft=0"; then \
+	  echo "extract: an npn13G2 in the bandgap's extraction is left without selft=0"; exit 1; fi
 
 # picture of every drawn cell for the documents
 layout-png: layout

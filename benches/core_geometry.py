@@ -25,7 +25,7 @@ class Core:
     """Connectivity of a drawn cell from its GDS: metals, vias, contacts, poly and the
     source-drain diffusion, with the nets named by their labels."""
 
-    def __init__(self, path, cell=None):
+    def __init__(self, path, cell=None, drawn=DRAWN, texts=TEXTS, stack=STACK):
         path = Path(path)
         if not path.is_file():
             raise GeometryError(f"{path} is missing")
@@ -47,20 +47,20 @@ class Core:
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.top, []))
         self.l2n.threads = 1
         self.layers = {}
-        for name, (layer, datatype) in DRAWN.items():
+        for name, (layer, datatype) in drawn.items():
             self.layers[name] = self.l2n.make_polygon_layer(self.layout.layer(layer, datatype), name)
         self.layers["sd"] = self.layers["activ"] - self.layers["poly"]
         self.layers["gate"] = self.layers["activ"] & self.layers["poly"]
         self.l2n.register(self.layers["sd"], "sd")
         self.l2n.register(self.layers["gate"], "gate")
-        for name in ["sd", "poly", "cont"] + STACK:
+        for name in ["sd", "poly", "cont"] + stack:
             self.l2n.connect(self.layers[name])
         self.l2n.connect(self.layers["sd"], self.layers["cont"])
         self.l2n.connect(self.layers["poly"], self.layers["cont"])
-        self.l2n.connect(self.layers["cont"], self.layers["metal1"])
-        for lower, upper in zip(STACK, STACK[1:]):
+        self.l2n.connect(self.layers["cont"], self.layers[stack[0]])
+        for lower, upper in zip(stack, stack[1:]):
             self.l2n.connect(self.layers[lower], self.layers[upper])
-        for name, (layer, datatype) in TEXTS.items():
+        for name, (layer, datatype) in texts.items():
             text = self.l2n.make_text_layer(self.layout.layer(layer, datatype), name + "_text")
             self.l2n.connect(self.layers[name], text)
         self.l2n.extract_netlist()

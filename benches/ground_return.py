@@ -7,6 +7,9 @@ from pathlib import Path
 import klayout.db as db
 import numpy
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from core_geometry import Core, GeometryError  # noqa: E402
+
 PINS = ("xi", "xo")
 BITS = range(6)
 GROUND = "vss"
@@ -97,54 +100,23 @@ def read_resistances(path):
 
 
 # DRAWN NETS
-class Drawing:
-    """Connectivity of the drawn cell: metals and vias, contacts to poly and to the
-    source-drain diffusion, with the nets named by their metal labels."""
+class Drawing(Core):
+    """Connectivity of the drawn cell with the kit's own GDS layers, and the labels on
+    every metal with their positions."""
 
     def __init__(self, gds, layers, cell=None):
-        gds = Path(gds)
-        if not gds.is_file():
-            raise ReturnError("%s is missing" % gds)
-        self.layout = db.Layout()
-        try:
-            self.layout.read(str(gds))
-        except RuntimeError as error:
-            raise ReturnError("%s cannot be read: %s" % (gds, error)) from None
-        if cell is None:
-            tops = self.layout.top_cells()
-            if len(tops) != 1:
-                raise ReturnError("%s has %d top cells" % (gds, len(tops)))
-            self.top = tops[0]
-        else:
-            self.top = self.layout.cell(cell)
-            if self.top is None:
-                raise ReturnError("%s has no cell %s" % (gds, cell))
-        self.dbu = self.layout.dbu
-        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.top, []))
-        self.l2n.threads = 1
-        self.layers = {}
-        kit_names = {"diff": "DIFF", "poly": "POLY", "cont": "CONT", "nwell": "NWELL", "mim": "MIM"}
-        kit_names.update({metal: "MET%d" % level for level, metal in enumerate(METALS, 1)})
-        kit_names.update({via: "VIA%d" % level for level, via in enumerate(VIAS, 1)})
-        for name, kit_name in kit_names.items():
-            self.layers[name] = self.l2n.make_polygon_layer(self.layout.layer(*layers[kit_name]), name)
-        self.layers["sd"] = self.layers["diff"] - self.layers["poly"]
-        self.layers["gate"] = self.layers["diff"] & self.layers["poly"]
-        self.l2n.register(self.layers["sd"], "sd")
-        self.l2n.register(self.layers["gate"], "gate")
+        drawn = {"activ": layers["DIFF"], "poly": layers["POLY"], "cont": layers["CONT"],
+                 "nwell": layers["NWELL"], "mim": layers["MIM"]}
+        drawn.update({metal: layers["MET%d" % level] for level, metal in enumerate(METALS, 1)})
+        drawn.update({via: layers["VIA%d" % level] for level, via in enumerate(VIAS, 1)})
+        texts = {metal: layers["MET%dTXT" % level] for level, metal in enumerate(METALS, 1)}
         stack = [item for pair in zip(METALS, VIAS + [None]) for item in pair if item]
-        for name in ["sd", "poly", "cont"] + stack:
-            self.l2n.connect(self.layers[name])
-        self.l2n.connect(self.layers["sd"], self.layers["cont"])
-        self.l2n.connect(self.layers["poly"], self.layers["cont"])
-        self.l2n.connect(self.layers["cont"], self.layers["metal1"])
-        for lower, upper in zip(stack, stack[1:]):
-            self.l2n.connect(self.layers[lower], self.layers[upper])
+        try:
+            super().__init__(gds, cell, drawn, texts, stack)
+        except GeometryError as error:
+            raise ReturnError(str(error)) from None
         self.labels = []
-        for level, metal in enumerate(METALS, 1):
-            number = layers["MET%dTXT" % level]
-            label_layer = self.l2n.make_text_layer(self.layout.layer(*number), metal + "_text")
-            self.l2n.connect(self.layers[metal], label_layer)
+        for metal, number in texts.items():
             iterator = self.layout.begin_shapes(self.top, self.layout.layer(*number))
             while not iterator.at_end():
                 shape = iterator.shape()
@@ -153,11 +125,7 @@ class Drawing:
                     position = text.trans.disp.to_dtype(self.dbu)
                     self.labels.append((text.string, metal, position.x, position.y))
                 iterator.next()
-        self.l2n.extract_netlist()
         self.diffusion = {}
-
-    def probe(self, layer, x, y):
-        return self.l2n.probe_net(self.layers[layer], db.DPoint(x, y))
 
     def shapes(self, net, layer, merged=True):
         region = self.l2n.shapes_of_net(net, self.layers[layer], True)
@@ -178,9 +146,6 @@ class Drawing:
             raise ReturnError("the %s labels sit on %d separate nets" % (name, len(nets)))
         return net, found
 
-    def net_name(self, net):
-        return net.name if net is not None and net.name else None
-
     def switches(self, ground):
         """Every NMOS whose gate is a code line and whose one side is on the ground net, as
         name, centre and the centres of its source contacts, grouped by drain net."""
@@ -192,7 +157,7 @@ class Drawing:
         for polygon in gates.merged().each():
             box = polygon.bbox()
             centre = box.center().to_dtype(self.dbu)
-            gate_net = self.net_name(self.probe("poly", centre.x, centre.y))
+            gate_net = self.name_of(self.probe("poly", centre.x, centre.y))
             if gate_net not in codes:
                 continue
             sides = self.sides(box)
@@ -256,7 +221,7 @@ class Drawing:
         names = set()
         for polygon in self.layers["mim"].interacting(plates).merged().each():
             centre = polygon.bbox().center().to_dtype(self.dbu)
-            names.add(self.net_name(self.probe("metal6", centre.x, centre.y)))
+            names.add(self.name_of(self.probe("metal6", centre.x, centre.y)))
         names.discard(None)
         if len(names) != 1:
             raise ReturnError("a switch drain reaches the units of %d pins (%s)"

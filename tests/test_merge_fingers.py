@@ -109,19 +109,18 @@ class Merge(unittest.TestCase):
         with self.assertRaisesRegex(merge_fingers.MergeError, "finger w"):
             merge_fingers.compare(UNEQUAL, "\n".join(wrong))
 
-    def test_comparison_catches_a_dropped_finger(self):
+    def assert_caught(self, old, new, message):
         text = merge_fingers.merge(NETLIST)[0]
-        wrong = text.replace("w=4e-06 l=0.13u ng=2", "w=2e-06 l=0.13u ng=1", 1)
+        wrong = text.replace(old, new, 1)
         self.assertNotEqual(text, wrong)
-        with self.assertRaisesRegex(merge_fingers.MergeError, "w 4e-06 extracted, 2e-06 merged"):
+        with self.assertRaisesRegex(merge_fingers.MergeError, message):
             merge_fingers.compare(NETLIST, wrong)
 
+    def test_comparison_catches_a_dropped_finger(self):
+        self.assert_caught("w=4e-06 l=0.13u ng=2", "w=2e-06 l=0.13u ng=1", "w 4e-06 extracted, 2e-06 merged")
+
     def test_comparison_catches_areas_on_the_wrong_net(self):
-        text = merge_fingers.merge(NETLIST)[0]
-        wrong = text.replace("as=9e-13 ad=5e-13", "as=5e-13 ad=9e-13", 1)
-        self.assertNotEqual(text, wrong)
-        with self.assertRaisesRegex(merge_fingers.MergeError, "area"):
-            merge_fingers.compare(NETLIST, wrong)
+        self.assert_caught("as=9e-13 ad=5e-13", "as=5e-13 ad=9e-13", "area")
 
     def test_comparison_ignores_rounding(self):
         text = merge_fingers.merge(NETLIST)[0]
