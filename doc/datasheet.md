@@ -64,7 +64,7 @@ The corners of every run are tt (3.3 V, 27 C, vddd 1.2 V), slow_cold (ss, 2.97 V
 
 ## Electrical characteristics
 
-Every figure below is from `.ci/run` in a clean clone of commit bf41c00 (`signoff run` on signoff/luaxo.toml, which ended `SIGNOFF PASS`), at tt, slow_cold and fast_hot. "Extracted" is the four drawn blocks from their extractions with the clock buffer as a schematic, "schematic" the clock buffer's own bench, and "model" the real-number model with its parameters from the same corner's .ac of the extracted core.
+Every figure below is from `.ci/run` in a clean clone of commit 69960a9 (`signoff run` on signoff/luaxo.toml, which ended `SIGNOFF PASS`), at tt, slow_cold and fast_hot. "Extracted" is the four drawn blocks from their extractions with the clock buffer as a schematic, "schematic" the clock buffer's own bench, and "model" the real-number model with its parameters from the same corner's .ac of the extracted core.
 
 | Parameter | Limit | tt | slow_cold | fast_hot | Unit | Netlist |
 |---|---|---|---|---|---|---|
@@ -105,7 +105,7 @@ The core was designed and signed off with the crystal below. A crystal with othe
 | Series frequency | 40 MHz, fundamental |
 | Motional capacitance Cm | 5 fF (pulling range about 100 ppm with the 12 to 20 pF loads) |
 | Shunt capacitance C0 | 2 pF, with 0.2 pF of package across the pins and 1 pF from each pin to vss |
-| ESR | at most 38 Ohm, one fifth of the least rneg at any code and corner (190.6 Ohm, slow_cold at 105 C, .ci/run on commit bf41c00) |
+| ESR | at most 38 Ohm, one fifth of the least rneg at any code and corner (190.6 Ohm, slow_cold at 105 C, .ci/run on commit 69960a9) |
 | Drive level rating | at least 300 uW |
 
 The core's swing is limited by the 1.2 V rail, not by its bias, so the drive level follows the load. `make amplitude` on the circuit of commit bf41c00 (extracted) gave 204.5 to 265.0 uW at code 42 at the settled amplitude (3.69 to 4.20 mA of motional current in 30 Ohm). At code 63 the drive level is expected to be about 1.3 times as high, near 350 uW at slow_cold (an estimate, not run). A crystal rated below that should be run at a low code or wait for a drive-regulating mode, which is not built.
