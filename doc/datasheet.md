@@ -130,7 +130,7 @@ The trim engine counts clk_out over a gate of 2^20 cycles of a 10 MHz tester ref
 2. Power the macro with en high and the crystal fitted, release rst_n, and let the crystal run for at least 5 ms.
 3. Hold target_count and raise trim_start for at least two clk_ref cycles. trim_busy rises and code[5:0] follows the search.
 4. Wait for trim_done. A normal trim ends after 0.852 s, and no trim takes more than 8 x (2^14 + 2^20 + 2^21) cycles (2.53 s), because every wait on clk_xo times out after 2^21 cycles.
-5. Read trim_fail and trim_range. trim_fail with trim_range means the crystal lies more than half a step beyond code 0 or 63 (or target_count is wrong), and trim_fail alone means a stopped crystal or a count more than one step from target. In both cases the fuses are untouched, and the part is rejected.
+5. Read trim_fail and trim_range. trim_fail with trim_range means the crystal lies more than about half a step beyond code 0 or 63 (or target_count is wrong); each count is resolved to one count (0.24 ppm), so a crystal near that boundary can end either way, and trim_fail alone means a stopped crystal or a count more than one step from target. In both cases the fuses are untouched, and the part is rejected.
 6. With trim_fail low, the searched code is still on code[5:0], and the frequency can be measured there.
 7. Assert rst_n low only after trim_busy has fallen, never while it is high. After the reset, code[5:0] comes from fuse_code.
 8. Measure the frequency again over the same gate and accept the part only when it lies within one step (1 LSB) of the wanted frequency. This step rejects a part whose fuses were programmed partly, for example by a reset inside the fuse_prog pulse.
