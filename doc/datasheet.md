@@ -1,6 +1,6 @@
 # Luaxo 40 MHz crystal oscillator
 
-Luaxo is a 40 MHz Pierce crystal-oscillator hard macro on IHP SG13G2 for the reference clock of a SerDes PLL. The crystal loop runs from a 1.2 V rail that a bandgap, a 10 kHz RC filter and a unity-feedback LDO derive from the 3.3 V supply, so the supply noise that reaches the loop is that of the filtered reference and the LDO's error amplifier. Two 6-bit binary-weighted load arrays of 12 to 20 pF a side pull the crystal by about 100 ppm, and a trim engine on the digital supply searches the load code against a tester reference and programs it into fuses.
+Luaxo is a 40 MHz Pierce crystal-oscillator hard macro on IHP SG13G2 for the reference clock of a SerDes PLL. The crystal loop runs from a 1.2 V rail that a bandgap, a 10 kHz RC filter and a unity-feedback LDO derive from the 3.3 V supply, so the supply noise that reaches the loop is that of the filtered reference and the LDO's error amplifier. Two 6-bit binary-weighted load arrays of 12 to 20 pF a side pull the crystal by about 90 ppm, and a trim engine on the digital supply searches the load code against a tester reference and programs it into fuses.
 
 Figures in this datasheet come from the run named beside each table. "Extracted" means the drawn bandgap, filter, LDO and core from their extractions (capacitance only) with the clock buffer as a schematic, "schematic" the clock buffer's own bench, and "model" the real-number SystemVerilog model.
 
@@ -98,15 +98,19 @@ The trim engine through the kit's stock OpenROAD flow (trim_flow, same run) rout
 
 ## Crystal requirements
 
-The core was designed and signed off with the crystal below. A crystal with other values can be used if its motional resistance leaves the margin of five that the specification asks for at the worst code and corner.
+The core was designed and signed off with the motional values below. The crystal must be ordered by its frequency at a load capacitance, because a Pierce oscillator runs above the crystal's series frequency at every load. A crystal with other values can be used if its motional resistance leaves the margin of five that the specification asks for at the worst code and corner.
 
 | Parameter | Value |
 |---|---|
-| Series frequency | 40 MHz, fundamental |
-| Motional capacitance Cm | 5 fF (pulling range about 100 ppm with the 12 to 20 pF loads) |
+| Load frequency | 40 MHz at a load capacitance of 8.45 pF, fundamental. Codes 0 to 63 run the crystal from +53.4 to -36.9 ppm of this frequency at tt, from +39.9 to -49.7 ppm at slow_cold and from +67.7 to -22.5 ppm at fast_hot |
+| Motional capacitance Cm | 5 fF (pulling range about 90 ppm from code 0 to 63) |
 | Shunt capacitance C0 | 2 pF, with 0.2 pF of package across the pins and 1 pF from each pin to vss |
 | ESR | at most 38 Ohm, one fifth of the least rneg at any code and corner (190.6 Ohm, slow_cold at 105 C, .ci/run on commit 69960a9) |
 | Drive level rating | at least 300 uW |
+
+The load capacitance is that of code 31.5, halfway between codes 0 and 63: 15.50 pF from each pin to vss (with its 1 pF of package) in series, and 0.71 pF across the pins (0.2 pF of package and 0.51 pF of the core). It follows from the model bench's C(0), mean LSB and xi to xo capacitance at tt, and the ranges from the same run's frequency against code at each corner (.ci/run on commit 40dadff, model and extracted .ac, which are equal at codes 0 and 63 because the model's load is taken there). The ranges are at the .ac load. The model's settled amplitude lowers every code by a further 17.7 ppm (its amplitude term, from `make model-fit` on the core of commit a75a335).
+
+A crystal ordered by its series frequency fails the trim. With a series frequency of 40.000 MHz, as in the benches, the oscillator runs 189 to 307 ppm above 40 MHz at the .ac load over every code and corner, and still over 170 ppm above it at the settled amplitude, so the search ends at code 63 with trim_range and trim_fail, no fuse is programmed, and the part is rejected.
 
 The core's swing is limited by the 1.2 V rail, not by its bias, so the drive level follows the load. `make amplitude` on the circuit of commit bf41c00 (extracted) gave 204.5 to 265.0 uW at code 42 at the settled amplitude (3.69 to 4.20 mA of motional current in 30 Ohm). At code 63 the drive level is expected to be about 1.3 times as high, near 350 uW at slow_cold (an estimate, not run). A crystal rated below that should be run at a low code or wait for a drive-regulating mode, which is not built.
 
