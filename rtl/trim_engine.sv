@@ -132,9 +132,9 @@ module trim_engine (
   // The search ends on the last code counting above target. The counts at that code
   // and the next (62 and 63 at the top end) give the step, and the nearer one is kept.
   // trim_range is raised when the counted error at the end code is over half the counted
-  // step, so when target lies more than about half a step beyond it. Each count is
-  // resolved to one count (0.24 ppm) and a step near code 63 is only a few counts, so a
-  // target near half a step beyond the end code can end either way.
+  // step, so when target lies more than about half a step beyond it. Each count can be
+  // off by one (0.24 ppm) and a step near code 63 is only a few counts, so a target near
+  // half a step beyond the end code can end either way.
   logic signed [24:0] step;
   logic signed [24:0] error_low;
   logic signed [24:0] error_high;

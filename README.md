@@ -35,9 +35,9 @@ Every bench uses one crystal model, placed outside the macro.
 Codes 0 to 63 pull the crystal over about 90 ppm (89.6 to 90.3 ppm by corner),
 so one LSB is 1.0 to 2.1 ppm, the larger steps at the low codes (model bench
 on the extracted core, .ci/run on commit 40dadff). The bench crystal runs 189
-to 307 ppm above its 40.000 MHz series frequency over every code and corner,
-so a product crystal is ordered at the load capacitance that the datasheet
-gives.
+to 307 ppm above its 40.000 MHz series frequency at the .ac load over every
+code and corner, so a product crystal is ordered at the load capacitance that
+the datasheet gives.
 
 The core's swing is limited by the 1.2 V rail, not by its bias, so the drive
 level follows the load. At the settled amplitude the crystal dissipates 204 to
