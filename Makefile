@@ -5,7 +5,11 @@ KICKS ?= 12p,18p
 CODE ?= 42
 JOBS ?= 3
 PDK_ROOT ?= /opt/pdk
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes each preprocessed module to the same name in the temporary
+# folder and deletes it after loading, so KLayouts that start together in one folder race
+# (the planted faults build their copies at once). Each tree gives KLayout a folder of its own.
+KLAYOUT_TMP := $(CURDIR)/build/klayout_tmp
+KLAYOUT := mkdir -p $(KLAYOUT_TMP) && TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: test unit layout extract layout-png plots signoff run bench flow trim trim-reset amplitude model-fit crossings clean
 

@@ -672,3 +672,17 @@ Simulation time
   stepping first were tried, and none was faster. array_dnl, whose 20 samples
   take 129 operating points each, therefore remains the largest part of the
   sign-off's CPU time. Not mended.
+
+Tool runs
+---------
+
+- The sign-off's planted faults build their copies of the tree at the same
+  time, and once the build of short_ldo_rc stopped in ``make layout`` with the
+  kit's PCell library unable to find ``bondpad_code_pre.py`` in the temporary
+  folder, so KLayout knew no cmim and the fault counted as not caught. The
+  library writes each preprocessed module to that one name and deletes it
+  after loading, so KLayouts that start together in one temporary folder
+  remove each other's file. Six KLayouts started at once, ten times, with the
+  kit's PCells loaded and nothing else to do: 6 of 60 failed so in a shared
+  ``/tmp`` and none of 60 with a folder each. The Makefile now gives KLayout a
+  temporary folder in each tree's ``build``.
