@@ -235,7 +235,7 @@ and L = S_phi / 2.
 ## Results
 
 All figures below come from one run of `.ci/run` in a clean clone of commit
-69960a9 with an empty HOME, which ran the unit tests, drew and extracted the
+b1ac728 with an empty HOME, which ran the unit tests, drew and extracted the
 four cells and ran `signoff run` on every configuration in signoff/. All five
 configurations ended `SIGNOFF PASS`. signoff/pending lists no unmet row. It
 holds the parts that wait for layouts not drawn yet (the assembled macro) and
@@ -252,10 +252,10 @@ the amplitude regulator.
   schematic and layout (ldo_phase_margin), code bits 4 and 5 swapped in
   schematic and layout alike (model_agreement), the inverted search
   (trim_bench), and a bit 1 and a bit 2 site swapped (array_placement).
-- The whole CI took 1594 s (27 minutes) on eight cores and ended with exit
-  status 0. The macro's rows took 984 s and its faults 492 s. An earlier run
-  of the same circuit and benches (commit bf41c00) took 1376 s and gave the
-  same figures.
+- The whole CI took 1681 s (28 minutes) on eight cores and ended with exit
+  status 0. The macro's rows took 1084 s and its faults 464 s. The run on
+  commit 69960a9, of the same circuit and benches, took 1594 s and gave the
+  same figure for every row.
 
 "extracted" marks the benches that simulate the drawn bandgap, filter, LDO
 and core from their extractions (Magic, capacitance only, fingers merged),
@@ -337,21 +337,22 @@ corners, once at each of the three corners.
 
 | Bench | Runs | Longest run (s) | Time-out (min) |
 |---|---|---|---|
-| model | 3 | 639 | 30 |
-| trim_bench | 1 | 561 | 20 |
-| trim_flow | 1 | 506 | 30 |
-| xo_run | 3 | 366 | 30 |
-| ground_return | 3 | 108 | 10 |
-| array_dnl | 23 | 101 | |
-| core_ac_low | 3 | 89 | |
-| core_ac | 6 | 83 | |
-| pn_supply | 3 | 76 | 15 |
-| trim_reset | 1 | 58 | 10 |
-| ldo_ramp | 3 | 36 | |
-| buffer_check | 9 | 24 | |
-| bg_start | 6 | 13 | |
+| model | 3 | 693 | 30 |
+| trim_bench | 1 | 608 | 20 |
+| trim_flow | 1 | 562 | 30 |
+| xo_run | 3 | 425 | 30 |
+| ground_return | 3 | 117 | 10 |
+| array_dnl | 23 | 98 | |
+| core_ac | 6 | 92 | |
+| core_ac_low | 3 | 91 | |
+| pn_supply | 3 | 78 | 15 |
+| trim_reset | 1 | 64 | 10 |
+| ldo_ramp | 3 | 43 | |
+| buffer_check | 9 | 21 | |
+| bg_start | 6 | 19 | |
 | ldo_noise | 3 | 7 | |
-| ldo_loop, ldo_psrr, array_placement, vreg_op, hv_stress, bg_noise | 3 to 60 | 4 or less | |
+| ldo_loop | 6 | 6 | |
+| ldo_psrr, vreg_op, hv_stress, array_placement, bg_noise | 3 to 60 | 4 or less | |
 
 The trim cases of model and trim_bench run at a lower priority than the
 transistor benches and the flow, so their runs lengthen while the machine is

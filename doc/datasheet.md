@@ -64,7 +64,7 @@ The corners of every run are tt (3.3 V, 27 C, vddd 1.2 V), slow_cold (ss, 2.97 V
 
 ## Electrical characteristics
 
-Every figure below is from `.ci/run` in a clean clone of commit 69960a9 (`signoff run` on signoff/luaxo.toml, which ended `SIGNOFF PASS`), at tt, slow_cold and fast_hot. "Extracted" is the four drawn blocks from their extractions with the clock buffer as a schematic, "schematic" the clock buffer's own bench, and "model" the real-number model with its parameters from the same corner's .ac of the extracted core.
+Every figure below is from `.ci/run` in a clean clone of commit b1ac728 (`signoff run` on signoff/luaxo.toml, which ended `SIGNOFF PASS`), at tt, slow_cold and fast_hot. "Extracted" is the four drawn blocks from their extractions with the clock buffer as a schematic, "schematic" the clock buffer's own bench, and "model" the real-number model with its parameters from the same corner's .ac of the extracted core.
 
 | Parameter | Limit | tt | slow_cold | fast_hot | Unit | Netlist |
 |---|---|---|---|---|---|---|
@@ -105,7 +105,7 @@ The core was designed and signed off with the motional values below. The crystal
 | Load frequency | 40 MHz at a load capacitance of 8.45 pF, fundamental. Codes 0 to 63 run the crystal from +53.4 to -36.9 ppm of this frequency at tt, from +39.9 to -49.7 ppm at slow_cold and from +67.7 to -22.5 ppm at fast_hot |
 | Motional capacitance Cm | 5 fF (pulling range about 90 ppm from code 0 to 63) |
 | Shunt capacitance C0 | 2 pF, with 0.2 pF of package across the pins and 1 pF from each pin to vss |
-| ESR | at most 38 Ohm, one fifth of the least rneg at any code and corner (190.6 Ohm, slow_cold at 105 C, .ci/run on commit 69960a9) |
+| ESR | at most 38 Ohm, one fifth of the least rneg at any code and corner (190.6 Ohm, slow_cold at 105 C, .ci/run on commit b1ac728) |
 | Drive level rating | at least 300 uW |
 
 The load capacitance is that of code 31.5, halfway between codes 0 and 63: 15.50 pF from each pin to vss (with its 1 pF of package) in series, and 0.71 pF across the pins (0.2 pF of package and 0.51 pF of the core). It follows from the model bench's C(0), mean LSB and xi to xo capacitance at tt, and the ranges from the same run's frequency against code at each corner (.ci/run on commit 40dadff, model and extracted .ac, which are equal at codes 0 and 63 because the model's load is taken there). The ranges are at the .ac load. The model's settled amplitude lowers every code by a further 17.7 ppm (its amplitude term, from `make model-fit` on the core of commit a75a335).
